@@ -1,0 +1,67 @@
+* ============================================================================
+* goomho_vtoi.spice    V-to-I buffer: Miller OTA and follower
+* ============================================================================
+* Ports: VREF FB SENSE ID NB PB VDD VSS
+* Current: 0.8 uA plus Is at 1.8 V, 27 C, 100 kOhm
+.subckt goomho_vtoi VREF FB SENSE ID NB PB VDD VSS
+
+* base input pair
+* tail of four stacked PMOS units, about 25 nA: sets the 20 MOhm crossover
+XMTA1 ta1  PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA2 ta2  PB   ta1  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA3 ta3  PB   ta2  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA4 sa   PB   ta3  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt for headroom at 0.5 V input, 1.62 V; L = 8 um for first-stage gain
+XMA1  n0   FB   sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tracking input pair
+* tail copies about Is/13 from the mirror input on ID, so the crossover
+* follows the follower pole: fast at 1 MOhm, slow at 20 MOhm
+XMTB  sb   ID   VDD  VDD sky130_fd_pr__pfet_01v8     W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMB1  n0   FB   sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2  n1   VREF sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* first-stage mirror load
+* L = 8 um for first-stage gain: n1 moves 0.1 V between 20 MOhm and 100 kOhm
+XMN1  n0   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2  n1   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage
+* gain device: n1 sits midway between the mirror levels at 20 MOhm and 100 kOhm
+XMCS  g    n1   VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load, three PMOS units: above the boost current, so n1 never hits the rail
+XMP2C g    PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2A g    PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2B g    PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller compensation
+* two 30 um units, 3.6 pF: 10 kHz crossover with the base pair at 20 MOhm
+* nulling resistor above 1/gm of the second stage
+XRZ   g    cz   VSS sky130_fd_pr__res_high_po W=0.35 L=380
+XCC1  cz   n1   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCC2  cz   n1   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* follower
+* lvt, W = 4 um for a low gate at 5 uA; L = 0.5 um keeps the gate node light
+XMF   ID   g    SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* slew boost
+* pair at half a PMOS unit, FB side an eighth of the VREF side: at balance
+* it carries 6 nA against a 25 nA sink, and beats the sink only once FB is
+* n Ut ln 8, about 70 mV, low; the excess, mirrored fourfold to at most
+* 100 nA, pulls n1 down; with the first stage it stays below the 300 nA
+* second-stage load, so n1 never leaves its operating point
+XMK1  sk1  PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2  sk   PB   sk1  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKR  VSS  VREF sk   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKF  k    FB   sk   VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold sink, four NMOS units stacked
+XMKT1 k    NB   kt1  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKT2 kt1  NB   kt2  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKT3 kt2  NB   kt3  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKT4 kt3  NB   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* excess diode and fourfold output, short L so that k lets go fast
+XMKD  k    k    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKO  n1   k    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends goomho_vtoi

@@ -1,0 +1,272 @@
+# ============================================================================
+# measure.test    known answers for the measurement procedures
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+
+# square wave, period and duty as given, 1.8 V, 1 ns edges, sampled every 10 ns
+proc square {period duty cycles {delay 0.0}} {
+    set rows {}
+    set step 10e-9
+    set count [expr {int($cycles * $period / $step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set time [expr {$k * $step}]
+        set phase [expr {fmod($time + $period - $delay, $period) / $period}]
+        lappend rows [list $time [expr {$phase < $duty ? 1.8 : 0.0}]]
+    }
+    return $rows
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ----------------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------------
+test period-known {32 us square wave} -body {
+    near [measure::last_period [square 32e-6 0.5 4 3e-6] 0.9] 32e-6 20e-9
+} -result 1
+
+test period-edges {rising and falling edges differ by the duty} -body {
+    set rows [square 32e-6 0.25 3 1e-6]
+    set rise [lindex [measure::crossings $rows 0.9 rise] 0]
+    set fall [lindex [measure::crossings $rows 0.9 fall] 0]
+    list [near $rise 1e-6 20e-9] [near [expr {$fall - $rise}] 8e-6 20e-9]
+} -result {1 1}
+
+test period-start {edges before start are left out} -body {
+    llength [measure::crossings [square 10e-6 0.5 5] 0.9 rise 25e-6]
+} -result 2
+
+test period-none {a flat line has no period} -body {
+    measure::periods [list {0 0} {1e-6 0} {2e-6 0}] 0.9
+} -returnCodes error -match glob -result {*fewer than two rising edges*}
+
+test period-edge-name {edge must be rise or fall} -body {
+    measure::crossings [square 10e-6 0.5 2] 0.9 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test mean-known {mean of a 1 V to 3 V ramp is 2 V} -body {
+    near [measure::mean_between {{0 1.0} {1 2.0} {2 3.0}} 0 2] 2.0 1e-12
+} -result 1
+
+test mean-window {a window inside the data is interpolated} -body {
+    near [measure::mean_between {{0 0.0} {4 4.0}} 1 3] 2.0 1e-12
+} -result 1
+
+test mean-outside {a window past the data fails} -body {
+    measure::mean_between {{0 0.0} {4 4.0}} 1 5
+} -returnCodes error -match glob -result {*past the data*}
+
+# triangle at 0.25 V/us that turns 30 ns after crossing 1.1 V
+proc triangle {slope level delay direction} {
+    set rows {}
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set turn [expr {1e-6 + $delay}]
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 5e-9}]
+        set run [expr {$time < $turn ? $time - 1e-6 : $delay - ($time - $turn)}]
+        lappend rows [list $time [expr {$level + $sign * $slope * $run}]]
+    }
+    return $rows
+}
+
+test delay-rise {30 ns at the high threshold} -body {
+    set result [measure::overshoot_delay [triangle 0.25e6 1.1 30e-9 rise] 1.1 rise 0.05]
+    list [near [dict get $result delay_s] 30e-9 0.5e-9] \
+         [near [dict get $result slope_v_per_s] 0.25e6 1e3]
+} -result {1 1}
+
+test delay-fall {60 ns at the low threshold, falling} -body {
+    set result [measure::overshoot_delay [triangle 0.25e6 0.7 60e-9 fall] 0.7 fall 0.05]
+    near [dict get $result delay_s] 60e-9 0.5e-9
+} -result 1
+
+test delay-wrong-edge {a falling ramp read as rising fails} -body {
+    measure::overshoot_delay [triangle 0.25e6 0.7 60e-9 fall] 0.7 rise 0.05
+} -returnCodes error -match glob -result {*no span*}
+
+# ----------------------------------------------------------------------------
+# Line fit
+# ----------------------------------------------------------------------------
+set resistances {1e5 3e5 1e6 3e6 1e7 2e7}
+
+test fit-exact {a line 5% above the law with 100 ns offset} -body {
+    set periods {}
+    foreach r $resistances {
+        lappend periods [expr {100e-9 + 1.05 * 32e-12 * $r}]
+    }
+    set fit [measure::line_fit $resistances $periods]
+    list [near [dict get $fit gain_error_pct] 5.0 1e-6] \
+         [near [dict get $fit a] 100e-9 1e-15] \
+         [near [dict get $fit max_error_pct] 0.0 1e-9]
+} -result {1 1 1}
+
+test fit-low-gain {half the law reads -50%} -body {
+    set periods {}
+    foreach r $resistances {
+        lappend periods [expr {16e-12 * $r}]
+    }
+    near [dict get [measure::line_fit $resistances $periods] gain_error_pct] -50.0 1e-6
+} -result 1
+
+# One point off by +3% or -3% of reading: the worst error is the same size
+# whichever sign and wherever it stands.
+proc bent {index sign} {
+    global resistances
+    set periods {}
+    set k 0
+    foreach r $resistances {
+        set t [expr {32e-12 * $r}]
+        if {$k == $index} {
+            set t [expr {$t * (1.0 + $sign * 0.03)}]
+        }
+        lappend periods $t
+        incr k
+    }
+    return [dict get [measure::line_fit $resistances $periods] max_error_pct]
+}
+
+test fit-worst-orders {worst error found in either order and sign} -body {
+    list [near [bent 2 1] 2.371 0.002] [near [bent 2 -1] 2.459 0.002] \
+         [near [bent 4 -1] 2.313 0.002] [near [bent 0 1] 0.754 0.002]
+} -result {1 1 1 1}
+
+test fit-errors-signed {the bent point carries the largest magnitude} -body {
+    set periods {}
+    foreach r $resistances {
+        lappend periods [expr {32e-12 * $r}]
+    }
+    lset periods 3 [expr {[lindex $periods 3] * 0.97}]
+    set errors [dict get [measure::line_fit $resistances $periods] errors]
+    set worst_index 0
+    for {set k 1} {$k < [llength $errors]} {incr k} {
+        if {abs([lindex $errors $k]) > abs([lindex $errors $worst_index])} {
+            set worst_index $k
+        }
+    }
+    list $worst_index [expr {[lindex $errors 3] < 0}]
+} -result {3 1}
+
+test fit-mismatch {lists of unequal length fail} -body {
+    measure::line_fit {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*resistances against*}
+
+test fit-garbled {a period that is no number fails} -body {
+    measure::line_fit {1e5 1e6 1e7} {3.2e-6 nan 3.2e-4}
+} -returnCodes error -match glob -result {*bad point*}
+
+# ----------------------------------------------------------------------------
+# Spread and error
+# ----------------------------------------------------------------------------
+test spread-orders {spread is the same in any order} -body {
+    list [near [measure::spread_pct {31.0 32.0 33.0} 32.0] 6.25 1e-9] \
+         [near [measure::spread_pct {33.0 31.0 32.0} 32.0] 6.25 1e-9]
+} -result {1 1}
+
+test spread-falling {a period that falls with supply counts} -body {
+    near [measure::spread_pct {32.2 32.0 31.8} 32.0] 1.25 1e-9
+} -result 1
+
+test error-signs {errors of both signs count as magnitudes} -body {
+    list [near [measure::error_pct 30.4 32.0] 5.0 1e-9] [near [measure::error_pct 33.6 32.0] 5.0 1e-9]
+} -result {1 1}
+
+test error-reference {zero reference fails} -body {
+    measure::error_pct 1.0 0.0
+} -returnCodes error -match glob -result {*not positive*}
+
+# ----------------------------------------------------------------------------
+# Block gain
+# ----------------------------------------------------------------------------
+test gain-nominal {nominal blocks give the law} -body {
+    near [measure::block_gain_pct 2e-12 1.1 0.7 0.5 1.0 1.0] 0.0 1e-9
+} -result 1
+
+test gain-ratio {a source ratio of 2 gives -25%} -body {
+    near [measure::block_gain_pct 2e-12 1.1 0.7 0.5 2.0 1.0] -25.0 1e-9
+} -result 1
+
+test gain-window {swapped trip points fail} -body {
+    measure::block_gain_pct 2e-12 0.7 1.1 0.5 1.0 1.0
+} -returnCodes error -match glob -result {*window*}
+
+# ----------------------------------------------------------------------------
+# Tian probe
+# ----------------------------------------------------------------------------
+# A0 = 1000 with poles at 1 kHz and 1 MHz crosses at 786.15 kHz with 51.90 deg.
+test tian-known {two-pole loop through ngspice} -constraints ngspice -body {
+    set folder [file join [tcltest::temporaryDirectory] tian]
+    file mkdir $folder
+    file copy -force [file join $cases tian_two_pole.spice] $folder
+    set here [pwd]
+    cd $folder
+    exec ngspice -b tian_two_pole.spice >& ngspice.log
+    set loop [measure::tian_loop_gain [measure::read_table tian_voltage.txt 6] \
+                                      [measure::read_table tian_current.txt 6]]
+    cd $here
+    set margin [measure::phase_margin $loop]
+    list [near [dict get $margin pm_deg] 51.90 0.2] \
+         [near [dict get $margin crossover_hz] 786150.0 4000.0]
+} -result {1 1}
+
+proc pole_loop {gain poles} {
+    set loop {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set frequency [expr {pow(10.0, $k / 20.0)}]
+        set re $gain
+        set im 0.0
+        foreach pole $poles {
+            lassign [measure::complex_div $re $im 1.0 [expr {$frequency / $pole}]] re im
+        }
+        lappend loop [list $frequency $re $im]
+    }
+    return $loop
+}
+
+test pm-one-pole {a single pole has 90 degrees} -body {
+    near [dict get [measure::phase_margin [pole_loop 100.0 {1e3}]] pm_deg] 90.6 0.1
+} -result 1
+
+test pm-never {a loop that never crosses fails} -body {
+    measure::phase_margin [pole_loop 100.0 {1e9}]
+} -returnCodes error -match glob -result {*never falls*}
+
+test pm-positive {positive feedback fails} -body {
+    measure::phase_margin [pole_loop -100.0 {1e3}]
+} -returnCodes error -match glob -result {*not positive*}
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+test file-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no data file*}
+
+test file-garbled {a word among numbers fails} -body {
+    measure::read_table [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test file-ragged {rows of other lengths fail} -body {
+    measure::read_table [file join $cases ragged.txt]
+} -returnCodes error -match glob -result {*columns*}
+
+test file-short {a single row fails} -body {
+    measure::read_table [file join $cases short.txt]
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test figures-missing {a figure not printed fails} -body {
+    set log [file join [tcltest::temporaryDirectory] run.log]
+    set handle [open $log w]
+    puts $handle "period_us = 32.1\nvsense = garbage"
+    close $handle
+    set figures [measure::read_figures $log]
+    list [measure::figure $figures period_us] [catch {measure::figure $figures vsense}]
+} -result {32.1 1}
+
+cleanupTests
