@@ -165,40 +165,35 @@ proc measure::mean_between {rows time0 time1 {column 1}} {
     return [expr {$area / ($time1 - $time0)}]
 }
 
-# Loop delay at a threshold from the overshoot of a ramp: the ramp goes on
-# at its slope for the delay and then turns, so delay = overshoot / slope.
-# The slope is taken over the last span volts before the crossing.
-proc measure::overshoot_delay {rows level edge span {start 0.0} {column 1}} {
-    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
-    set cross [lindex [crossings $rows $level $edge $start $column] 0]
-    if {$cross eq ""} {
-        error "measure: the ramp never crosses $level"
+# Delay from a ramp reaching its level to another column crossing its own.
+# The ramp's crossing is extrapolated from the two crossings span and twice
+# span short of the level that come last before the other edge, so neither
+# an early trip nor the kick that follows it can mislead the reading. The
+# delay is negative where the other edge comes first.
+proc measure::ramp_delay {rows column_in level_in edge_in column_out level_out edge_out span {start 0.0}} {
+    set time_out [lindex [crossings $rows $level_out $edge_out $start $column_out] 0]
+    if {$time_out eq ""} {
+        error "measure: column $column_out never crosses $level_out ($edge_out)"
     }
-    set before [expr {$level - $sign * $span}]
-    set early [lindex [crossings $rows $before $edge $start $column] 0]
-    if {$early eq "" || $early >= $cross} {
-        error "measure: the ramp has no span of $span V before $level"
-    }
-    set slope [expr {$span / ($cross - $early)}]
-    set extreme $level
-    set turned 0
-    foreach row $rows {
-        set time [lindex $row 0]
-        if {$time < $cross} continue
-        set value [lindex $row $column]
-        if {$sign * ($value - $extreme) > 0} {
-            set extreme $value
+    set sign [expr {$edge_in eq "rise" ? 1.0 : -1.0}]
+    set times {}
+    foreach offset [list $span [expr {2.0 * $span}]] {
+        set before {}
+        foreach time [crossings $rows [expr {$level_in - $sign * $offset}] $edge_in $start $column_in] {
+            if {$time < $time_out} {
+                set before $time
+            }
         }
-        if {$sign * ($value - $level) < 0} {
-            set turned 1
-            break
+        if {$before eq ""} {
+            error "measure: column $column_in does not reach [expr {$level_in - $sign * $offset}] before the edge"
         }
+        lappend times $before
     }
-    if {!$turned} {
-        error "measure: the ramp does not return through $level"
+    lassign $times near far
+    if {$near <= $far} {
+        error "measure: the ramp on column $column_in is not monotonic"
     }
-    return [dict create slope_v_per_s $slope \
-        delay_s [expr {$sign * ($extreme - $level) / $slope}]]
+    return [expr {$time_out - ($near + ($near - $far))}]
 }
 
 # ----------------------------------------------------------------------------

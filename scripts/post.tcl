@@ -100,14 +100,13 @@ proc post_power {} {
 }
 
 proc post_chain {} {
-    set span [measure::figure [log_figures] span_v]
+    global q_level
     foreach {tag resistance} {100k 1e5 1m 1e6 20m 2e7} {
-        foreach {threshold edge level column} {h rise 1.1 1 l fall 0.7 3} {
-            set rows [measure::read_table [run_file chain_$resistance] 4]
-            set result [measure::overshoot_delay $rows $level $edge $span 0.0 $column]
-            say delay_${threshold}_${tag}_ns [expr {[dict get $result delay_s] * 1e9}]
-            say slope_${threshold}_${tag}_v_per_us [expr {[dict get $result slope_v_per_s] * 1e-6}]
-        }
+        set rows [measure::read_table [run_file chain_$resistance] 8]
+        set delay_h [measure::ramp_delay $rows 1 1.1 rise 3 $q_level fall 0.01]
+        set delay_l [measure::ramp_delay $rows 5 0.7 fall 7 $q_level rise 0.01]
+        say delay_h_${tag}_ns [expr {$delay_h * 1e9}]
+        say delay_l_${tag}_ns [expr {$delay_l * 1e9}]
     }
 }
 

@@ -63,33 +63,41 @@ test mean-outside {a window past the data fails} -body {
     measure::mean_between {{0 0.0} {4 4.0}} 1 5
 } -returnCodes error -match glob -result {*past the data*}
 
-# triangle at 0.25 V/us that turns 30 ns after crossing 1.1 V
-proc triangle {slope level delay direction} {
+# ramp at 0.25 V/us through 1.1 V at 1 us; a gate falls 30 ns later and
+# rises again 1 us after that
+proc chain_rows {} {
     set rows {}
-    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
-    set turn [expr {1e-6 + $delay}]
-    for {set k 0} {$k <= 400} {incr k} {
-        set time [expr {$k * 5e-9}]
-        set run [expr {$time < $turn ? $time - 1e-6 : $delay - ($time - $turn)}]
-        lappend rows [list $time [expr {$level + $sign * $slope * $run}]]
+    for {set k 0} {$k <= 1500} {incr k} {
+        set time [expr {$k * 2e-9}]
+        set ramp [expr {1.1 + 0.25e6 * ($time - 1e-6)}]
+        set gate [expr {($time < 1.03e-6 || $time > 2.03e-6) ? 1.8 : 0.0}]
+        if {$time > 1.029e-6 && $time < 1.031e-6} {
+            set gate 0.9
+        }
+        lappend rows [list $time $ramp $gate]
     }
     return $rows
 }
 
-test delay-rise {30 ns at the high threshold} -body {
-    set result [measure::overshoot_delay [triangle 0.25e6 1.1 30e-9 rise] 1.1 rise 0.05]
-    list [near [dict get $result delay_s] 30e-9 0.5e-9] \
-         [near [dict get $result slope_v_per_s] 0.25e6 1e3]
-} -result {1 1}
-
-test delay-fall {60 ns at the low threshold, falling} -body {
-    set result [measure::overshoot_delay [triangle 0.25e6 0.7 60e-9 fall] 0.7 fall 0.05]
-    near [dict get $result delay_s] 60e-9 0.5e-9
+test delay-known {30 ns from ramp crossing to gate edge} -body {
+    near [measure::ramp_delay [chain_rows] 1 1.1 rise 2 0.9 fall 0.01] 30e-9 2e-9
 } -result 1
 
-test delay-wrong-edge {a falling ramp read as rising fails} -body {
-    measure::overshoot_delay [triangle 0.25e6 0.7 60e-9 fall] 0.7 rise 0.05
-} -returnCodes error -match glob -result {*no span*}
+test delay-edge {the other gate edge is 1 us later} -body {
+    near [measure::ramp_delay [chain_rows] 1 1.1 rise 2 0.9 rise 0.01] 1.03e-6 2e-9
+} -result 1
+
+test delay-early {a gate that falls before the crossing reads negative} -body {
+    near [measure::ramp_delay [chain_rows] 1 1.1125 rise 2 0.9 fall 0.01] -20e-9 2e-9
+} -result 1
+
+test delay-missing {a ramp that never reaches the level fails} -body {
+    measure::ramp_delay [chain_rows] 1 2.0 rise 2 0.9 fall 0.01
+} -returnCodes error -match glob -result {*does not reach*}
+
+test delay-no-edge {a gate that never moves fails} -body {
+    measure::ramp_delay [chain_rows] 1 1.1 rise 1 5.0 fall 0.01
+} -returnCodes error -match glob -result {*never crosses 5.0*}
 
 # ----------------------------------------------------------------------------
 # Line fit
