@@ -1,0 +1,56 @@
+# Goomho
+
+Goomho is a resistance-to-period interface IP on SKY130 1.8 V devices for the breath monitor of a wearable. A conductive-polymer gas sensor of 100 kOhm to 20 MOhm becomes a square wave on Q whose period is T = 16 Cf R with Cf = 2 pF, 3.2 us at 100 kOhm, 32 us at 1 MOhm and 640 us at 20 MOhm, from 1.62 to 1.98 V and 0 to 70 C, under 40 uW. It carries the resistance-to-period architecture of M. Grassi, P. Malcovati and A. Baschirotto, "A 141-dB Dynamic Range CMOS Gas-Sensor Interface Circuit Without Calibration With 16-Bit Digital Output Word," IEEE JSSC, vol. 42, no. 7, 2007, to SKY130 and microwatts. Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors.
+
+```
+VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
+                     | Is (follower drain, ID)
+                     v
+  [mirror: PMOS LV cascode 10:1:1, replica cascode bias] --Is/10--> [NMOS LV cascode 1:1]
+                     | source Is/10                                       | sink Is/10
+               [steer: PMOS switch]                                [steer: NMOS switch]
+                     +--------------------> VG <---------------------------+
+                                            |
+                 VH, VL -> [divider: VCM = 0.9 V, 1.2 MOhm a side]
+                                            v
+                               [integrator: OTA, Cf = 2 pF] -> VINT
+    VINT > VH -> [comparator H] -> R --+
+    VINT < VL -> [comparator L] -> S --+-> [NOR SR latch] -> Q, QN -> steer, pins
+```
+
+## Results
+
+The table below gives each row of the specification with its figure from the sign-off run of the first-cut schematic (`make check`, run on 2026-12-23). The worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low) is given with its corner. The core is not drawn yet, so every figure is from the schematic.
+
+| Row | Figure | Limit | Corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows not in the table are not built yet: the real-number model, the counter and its flow, the drawn core and the planted faults. They stand in `signoff/pending`, which CI prints.
+
+## Use
+
+The main job simulates the whole circuit at 1 MOhm at the typical corner and prints its period against 16 Cf R:
+
+    make osc
+
+The tests, which run the project's own measurement tests and then `signoff run` whole on every configuration in `signoff/`, and print `signoff/pending`:
+
+    make check
+
+`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.txt`.
+
+## Tools
+
+The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. CI_WALL_TIME
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the core and top levels |
+| benches/ | ngspice decks, one a bench, with a shared fixture of bench sources |
+| scripts/ | Tcl measurements that the benches' post steps run |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| doc/ | design review, design failures, datasheet and recorded block figures |
