@@ -18,7 +18,10 @@ XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=
 * tracking input pair
 * tail copies about Is/13 from the mirror input on ID, so the crossover
 * follows the follower pole: fast at 1 MOhm, slow at 20 MOhm
-XMTB  sb   ID   VDD  VDD sky130_fd_pr__pfet_01v8     W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* limit, one PMOS unit: ID sits low while the mirror starts, and an
+* unlimited tail would pin n1 at VSS
+XMTL  tb   PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB  sb   ID   tb   VDD sky130_fd_pr__pfet_01v8     W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XMB1  n0   FB   sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2  n1   VREF sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -64,4 +67,25 @@ XMKT4 kt3  NB   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=
 * excess diode and fourfold output, short L so that k lets go fast
 XMKD  k    k    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKO  n1   k    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* falling slew boost
+* mirror image of the rising boost, FB side three times the VREF side, so
+* it acts once FB is n Ut ln 3, about 40 mV, high; the excess, mirrored
+* eightfold, pushes n1 up and XMCS pulls g down at up to 80 mV/us. The
+* mirror input starts late and SENSE jumps above VREF with g high; without
+* this g falls only at the first-stage current over Cc.
+XMJ1  sj1  PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJ2  sj   PB   sj1  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJR  j    VREF sj   VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJF  VSS  FB   sj   VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* threshold sink, four NMOS units stacked
+XMJT1 j    NB   jt1  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJT2 jt1  NB   jt2  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJT3 jt2  NB   jt3  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJT4 jt3  NB   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* excess diode, fourfold NMOS and twofold PMOS mirror into n1
+XMJD  j    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJO  p    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMJP  p    p    VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJQ  n1   p    VDD  VDD sky130_fd_pr__pfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends goomho_vtoi
