@@ -68,13 +68,14 @@ XMND2  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.
 * Cascode replicas
 * ---------------------------------------------------------------------------
 * Each replica diode is 48 times weaker than its cascode at half the current,
-* so the unit under it keeps about nUt ln 24 plus a little; the fixed 10 nA
+* so the unit under it keeps about nUt ln 24 plus a little; the fixed 100 nA
 * keeps both replicas alive when Is is zero, which breaks the loop between
 * the two mirrors, and only raises that drop at the low end.
 XMPB   VCP  VCP  VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB   VCN  VCN  VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up currents, about 10 nA each from the bias lines
-XMNS   VCP  NB   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPS   VCN  PB   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up currents, one 100 nA unit each from the bias lines: they pull
+* the cascode gates off the rails within a few us of the supply ramp
+XMNS   VCP  NB   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS   VCN  PB   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goomho_mirror
