@@ -24,20 +24,24 @@ The findings of the first round are listed in the table below.
      - V-to-I slew tied to its crossover; slow or overshooting start-up,
        margin at 20 MOhm near 53 degrees in ff_hot
      - serious
-     - slew boost pair, a second input pair whose tail tracks Is, crossover
-       about 10 kHz at 20 MOhm
-     - rows startup and pm_vtoi_20m (CI)
-     - pm_vtoi_20m met, worst 68.2 degrees at ff_hot; startup unmet,
-       8.3 % at ss_cold (listed in signoff/pending)
+     - rising and falling slew boosts, a second input pair whose tail
+       tracks Is (limited to one unit), crossover 8.5 to 10.2 kHz at
+       20 MOhm; 100 nA start-up currents in the mirror replicas
+     - rows startup and pm_vtoi_20m (CI); vtoi bench (make blocks); the
+       start-up bench at ff_hot with R and C high, outside CI
+     - startup met, worst 0.127 % at ff_hot (0.138 % at ff with R and C
+       high); pm_vtoi_20m met, worst 67.9 degrees at ff_hot. SENSE settles
+       to 0.5 mV 77 to 97 us after the ramp start (vtoi bench), later than
+       the plan's third period
    * - DR-2
      - Cf corner of +12.4/-11.4 % and the divider load left out of the gain
        budget
      - serious
      - Cf as two 22.2 um MIM units; res_high_po divider of 1.2 MOhm a side
      - rows gain and gain_mismatch (CI)
-     - gain met, -15.5 % to +8.5 %; gain_mismatch met, worst +19.8 % at
-       ss_cold; typical gain is -3.9 % against the plan's 1 % target
-       (failure 11)
+     - gain met, -16.1 % to +7.9 %; gain_mismatch met, worst +19.2 % at
+       ss_cold and -18.9 % at ff_hot; typical gain is -4.6 % against the
+       plan's 1 % target (failure 11)
    * - DR-3
      - sensor-open leakage bench sees no voltage across the off switches
      - serious
@@ -50,21 +54,23 @@ The findings of the first round are listed in the table below.
      - serious
      - period law with 2 (dH + dL); chain bench at three slopes
      - chain bench (make blocks); row linearity (CI)
-     - linearity met, worst 0.31 % at ff_hot
+     - loop delay 18 to 26 ns at the 100 kOhm slope; linearity met,
+       worst 0.26 % at ff_hot
    * - DR-5
      - 1 MHz integrator too slow for the 100 kOhm ramp
      - serious
      - f_u at least 3 MHz at ss_cold; first stage at most 20 % of its tail
      - integ bench (make blocks); row pm_integrator (CI)
-     - f_u 3.28 MHz at ss_cold, stage one 13.9 % of its tail;
-       pm_integrator met, worst 79.5 degrees
+     - f_u 3.28 MHz at ss_cold, stage one 13.9 % of its tail, lag 48 ns;
+       pm_integrator met, worst 78.5 degrees
    * - DR-6
      - fixed cascode bias cannot span the 200:1 current
      - serious
      - cascode gates from replica stacks fed by half units, with 10 nA
        start-up currents
      - mirror bench (make blocks); row linearity (CI)
-     - ratio error within 0.18 % from 25 nA to 5 uA at every corner
+     - ratio error within 0.28 % from 25 nA to 5 uA at every corner;
+       input node 0.59 V at 5 uA in ss_cold
    * - DR-7
      - reset released while Q is high starts a short window
      - serious
@@ -82,7 +88,7 @@ The findings of the first round are listed in the table below.
      - minor
      - function and linearity benches start inside the window with .ic
      - CI wall time
-     - whole sign-off run 80 s on 8 cores
+     - whole sign-off run 78 s on 8 cores
 
 The cases of the second reading are listed in the table below.
 

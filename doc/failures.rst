@@ -69,22 +69,29 @@ second-stage device brought it below 0.5 mV.
 
 10. V-to-I start-up overshoot
 -----------------------------
-SENSE overshoots to 0.93 V after the supply ramp and is within 1 mV only
-after about 130 us (startup bench, tt), so the fourth period is 8.3 % short
-at tt and ss_cold. During the ramp the mirror input ID lags the supply, so
-the tracking tail is fully on while the second-stage input sits at VSS, and
-the follower gate rises faster than the loop can stop it. Open: the row is
-listed in signoff/pending.
+SENSE overshot to 0.93 V after the supply ramp and came within 1 mV only
+after about 130 us (startup bench, tt), so the fourth period was 8.3 %
+short at tt and ss_cold. The mirror's cascode gate VCP stayed near VDD for
+20 us, fed only by its 10 nA start-up current, so the follower starved
+while the OTA wound its output up to the rail with the tracking tail fully
+on; when the mirror woke, SENSE jumped. Three fixes together brought the
+fourth period to 0.05 to 0.13 %: one PMOS unit limits the tracking tail,
+a falling slew boost pushes current into the second-stage input once FB
+is 40 mV above VREF, and the mirror's start-up currents are now 100 nA.
+Clamps on the follower gate were tried first and dropped: a clamp that
+takes the load current off the gate moves the wind-up into the first
+stage, and every clamp on the first-stage output leaked enough in steady
+state to move SENSE by 1.7 to 167 mV.
 
 11. Gain 3.9 % below the law at tt
 ----------------------------------
-The whole circuit reads a gain of -3.9 % at tt (linearity bench) against
+The whole circuit reads a gain of -4.6 % at tt (linearity bench) against
 -0.5 % from the block figures (mismatch bench). Each time an output unit is
 switched off, its lower device drops out of saturation and its drain rises
 to the rail; the channel charge of the large mirror units (W L = 64 um^2)
 then returns into VG when the switch closes, about 4 % of Cf (VH - VL) a
 period. The plan's idle-node budget counted only the output node. The row
-gain holds at every corner (-15.5 % at ff_hot), so the first cut keeps the
+gain holds at every corner (-16.1 % at ff_hot), so the first cut keeps the
 plan's switches. Steering the idle current into a dump node would keep the
 units saturated; that change would need its own review.
 
@@ -94,3 +101,16 @@ A DC sweep of the comparator inputs with the latch and the integrator in
 the same deck needed gmin stepping at every point and took 9.5 minutes a
 sample (mismatch bench, tt). The latch flipped inside the sweep. Trip
 points are now read from a 1 mV/us ramp in a transient, 6 s a sample.
+
+13. Comparator trip mismatch
+----------------------------
+The mismatch row holds, but its worst samples lie within 0.8 % of the
+limit (+19.2 % at ss_cold, -18.9 % at ff_hot, mismatch bench). The trip
+sigma is about 6.7 mV a comparator, mostly from the small pfet_01v8_lvt
+load, against about 2 mV in the plan. Three larger designs were tried on
+the comp bench at tt and none kept the loop delay near 25 ns at the
+100 kOhm slope: larger loads and pair (estimated sigma 1.5 mV, 142 ns),
+poly resistors in the load sources (the pair left saturation at ss_cold),
+and resistor loads with a differential second stage (estimated sigma
+1.2 mV, 70 ns and 2.7 uA a comparator). The first cut keeps the original
+comparator; the resistor-load design is the lead for the next attempt.

@@ -1,0 +1,48 @@
+# ============================================================================
+# record_blocks.tcl    collects the block-bench figures of make blocks
+# ============================================================================
+# Usage: tclsh scripts/record_blocks.tcl CORNER...; reads the logs that
+# `signoff sim` left under build/signoff and prints one table row a figure.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set figures_of {
+    integ  {fu_mhz pm_deg lag_ns lag_1m_ns lag_20m_ns stage1_pct current_ua vcm_mv}
+    comp   {delay_h_100k_ns delay_h_1m_ns delay_h_20m_ns delay_l_100k_ns
+            delay_l_1m_ns delay_l_20m_ns trip_h_mv trip_l_mv current_ua}
+    vtoi   {sense_error_100k_mv sense_error_20m_mv current_ua slew_v_per_us settle_us}
+    mirror {source_pct_25n sink_pct_25n source_pct_5u sink_pct_5u
+            input_node_v_25n input_node_v_5u}
+    chain  {delay_h_100k_ns delay_l_100k_ns delay_h_1m_ns delay_l_1m_ns
+            delay_h_20m_ns delay_l_20m_ns}
+}
+
+if {[llength $argv] == 0} {
+    puts stderr "record_blocks: name one corner or more"
+    exit 2
+}
+puts "| Bench | Figure | [join $argv { | }] |"
+puts "|---|---|[string repeat ---| [llength $argv]]"
+if {[catch {
+    foreach {bench names} $figures_of {
+        set logs {}
+        foreach corner $argv {
+            set folder [file join build blocks.$bench.$corner]
+            set figures [measure::read_figures [file join $folder run.log]]
+            if {[file exists [file join $folder post.log]]} {
+                set figures [dict merge $figures [measure::read_figures [file join $folder post.log]]]
+            }
+            lappend logs $figures
+        }
+        foreach name $names {
+            set row "| $bench | $name |"
+            foreach figures $logs {
+                append row " [format %.4g [measure::figure $figures $name]] |"
+            }
+            puts $row
+        }
+    }
+} message]} {
+    puts stderr "record_blocks: $message"
+    exit 1
+}

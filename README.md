@@ -24,7 +24,22 @@ The table below gives each row of the specification with its figure from the sig
 
 | Row | Figure | Limit | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| function_typical: period at 1 MOhm | 30.71 us | 25.6 to 38.4 us | tt | schematic | osc, sign-off | met |
+| function: period at 1 MOhm | 27.02 us | 25.6 to 38.4 us | ff_hot | schematic | osc, sign-off | met |
+| linearity, 100k to 20M | 0.259 % | 2 % max | ff_hot | schematic (core not yet extracted) | linearity, sign-off | met on the schematic |
+| gain against 32 ps/ohm | -16.11 % | +-20 % | ff_hot | schematic | linearity, sign-off | met |
+| gain_mismatch, 40 samples | +19.21 % | +-20 % | ss_cold, sample 39 | schematic | mismatch, sign-off | met |
+| power at 100 kOhm | 26.76 uW | 40 uW max | tt | schematic | power, sign-off | met |
+| supply: period shift 1.62 to 1.98 V | 0.286 % | 1 % max | tt | schematic | supply, sign-off | met |
+| pm_vtoi_100k | 92.5 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
+| pm_vtoi_20m | 67.9 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
+| pm_integrator | 78.5 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
+| startup: fourth period | 0.127 % | 1 % max | ff_hot | schematic | startup, sign-off | met |
+| leakage into VG at 70 C | 3.65 pA | 25 pA max | ff_hot | schematic | leak, sign-off | met |
+| linearity_high, 20M to 100M (stretch) | 0.296 % | 5 % max | tt | schematic | linearity_high, sign-off | met |
+| model agreement | | 2 % max | | model | | pending, not built |
+| counter, counter_reset, flow | | | | logic | | pending, not built |
+| enob (stretch) | | 12 bits min | | model | | pending, not built |
 
 Rows not in the table are not built yet: the real-number model, the counter and its flow, the drawn core and the planted faults. They stand in `signoff/pending`, which CI prints.
 
@@ -38,7 +53,7 @@ The tests, which run the project's own measurement tests and then `signoff run` 
 
     make check
 
-`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.txt`.
+`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.md`.
 
 ## Tools
 
