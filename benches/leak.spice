@@ -15,20 +15,7 @@
 * ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
-VSUP    VSUP   0      {vdd}
-RVDD    VSUP   VDD    10
-IBIAS   0      IBIAS  100n
-RIBIAS  IBIAS  0      1G
-CIBIAS  IBIAS  0      1p
-VREFS   REFS   0      0.5
-RREF    REFS   VREF   1k
-CREF    VREF   0      2p
-VHS     HS     0      1.1
-RVH     HS     VH     1k
-CVH     VH     0      2p
-VLS     LS     0      0.7
-RVL     LS     VL     1k
-CVL     VL     0      2p
+.include goomho_sources.spice
 
 * each piece of VG is held at 0.9 V by its own source, so the three
 * contributions are read apart and added as magnitudes
@@ -41,7 +28,6 @@ VGI     VGI    0      0.9
 * ---------------------------------------------------------------------------
 * The mirrors carry the 20 MOhm current, so each idle output sits at the
 * rail it reaches in operation: ISRC near VDD, ISNK near VSS.
-XBIAS   IBIAS NB PB VDD 0 goomho_bias
 XVTOI   VREF SENSE SENSE ID NB PB VDD 0 goomho_vtoi
 RSENSOR SENSE  0      20meg
 CSENSOR SENSE  0      5p

@@ -12,12 +12,7 @@
 * ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
-VSUP    VSUP   0      {vdd}
-RVDD    VSUP   VDD    10
-IBIAS   0      IBIAS  100n
-RIBIAS  IBIAS  0      1G
-CIBIAS  IBIAS  0      1p
-XBIAS   IBIAS NB PB VDD 0 goomho_bias
+.include goomho_sources.spice
 
 * input drawn as the follower would; outputs held at VG
 IIN     ID     0      5u

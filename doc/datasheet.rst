@@ -93,8 +93,11 @@ goomho_latch       NOR SR latch with buffers                   leakage
 -------------------
 
 The whole-circuit benches were run once outside CI on 2026-12-23 at the
-crossings of the ranges, on the schematic. All figures stay within their
-limits, as the table below shows.
+crossings of the ranges, on the schematic: the supply crossings with
+``make sim`` and ``--at vdd=...``, the passive crossings with a scratch
+copy of the configuration whose two extreme corners had their resistor and
+capacitor corners swapped. All figures stay within their limits, as the
+table below shows.
 
 =====================  =======  =========  ======  =======  =========
 Crossing               Period   Linearity  Gain    Startup  PM 20M
@@ -106,7 +109,51 @@ ss, 0 C, R and C low   26.96    0.162      -16.26  0.148    71.0
 ff, 70 C, R and C high 34.72    0.272      +7.97   0.138    73.6
 =====================  =======  =========  ======  =======  =========
 
-CROSSING_BLOCKS
+The block benches were run at the same crossings, once, outside CI, on
+the schematic (columns: ss_cold at 1.98 V, ff_hot at 1.62 V, ss at 0 C
+with R and C low, ff at 70 C with R and C high). Every block keeps
+working; the integrator's f_u is lowest, 3.07 MHz, at ff with R and C
+high, and the comparators carry most current, 4.42 uA for both with the
+latch, at ss_cold with 1.98 V. The table below lists the figures.
+
+======  ===================  ===========  ==========  =========  =========
+Bench   Figure               ss_cold_198  ff_hot_162  ss_rclow   ff_rchigh
+======  ===================  ===========  ==========  =========  =========
+integ   fu_mhz               3.503        3.625       4.079      3.071
+integ   pm_deg               87.16        75.63       75.23      86.93
+integ   lag_ns               45.11        42.53       37.85      51.27
+integ   lag_1m_ns            43.93        40.99       36.47      49.99
+integ   lag_20m_ns           43.68        40.91       36.4       49.66
+integ   stage1_pct           13.1         12.8        13.69      12.43
+integ   current_ua           2.865        2.868       2.712      3.002
+integ   vcm_mv               900          900         900        900
+comp    delay_h_100k_ns      19.63        24.57       19.84      25.39
+comp    delay_h_1m_ns        18.36        42.36       15.85      46.68
+comp    delay_h_20m_ns       -175.8       245.9       -252.9     352.2
+comp    delay_l_100k_ns      19.29        23.59       19.54      24.4
+comp    delay_l_1m_ns        8.197        26.12       5.697      31.35
+comp    delay_l_20m_ns       -390.9       -88.28      -468.3     22.47
+comp    trip_h_mv            -0.215       0.312       -0.32      0.475
+comp    trip_l_mv            0.4838       0.1054      0.5892     -0.0603
+comp    current_ua           4.417        3.323       4.109      3.594
+vtoi    sense_error_100k_mv  0.2282       0.1854      0.2223     0.1821
+vtoi    sense_error_20m_mv   0.4353       0.3669      0.4381     0.3513
+vtoi    current_ua           0.4784       0.4703      0.4518     0.4932
+vtoi    slew_v_per_us        0.02324      0.03096     0.03403    0.02215
+vtoi    settle_us            93.45        79.3        76.5       98.52
+mirror  source_pct_25n       0.01544      0.006586    -0.00265   0.02456
+mirror  sink_pct_25n         0.1051       0.2484      0.08806    0.2751
+mirror  source_pct_5u        0.001264     -0.004148   -0.009007  0.004836
+mirror  sink_pct_5u          0.0773       0.1028      0.07104    0.1071
+mirror  input_node_v_25n     1.209        1.023       0.8488     1.383
+mirror  input_node_v_5u      0.9519       0.7505      0.5919     1.111
+chain   delay_h_100k_ns      18.09        20.97       18.39      23.79
+chain   delay_l_100k_ns      22.47        24.7        21.25      27.2
+chain   delay_h_1m_ns        -16.03       21.79       -10.53     30.2
+chain   delay_l_1m_ns        19.58        29.67       19.38      34.2
+chain   delay_h_20m_ns       -289.5       182.1       -356       472.8
+chain   delay_l_20m_ns       -579.4       -217.3      -538.8     -184.3
+======  ===================  ===========  ==========  =========  =========
 
 6. Changes from the 2007 design
 -------------------------------

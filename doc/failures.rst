@@ -113,4 +113,4 @@ the comp bench at tt and none kept the loop delay near 25 ns at the
 poly resistors in the load sources (the pair left saturation at ss_cold),
 and resistor loads with a differential second stage (estimated sigma
 1.2 mV, 70 ns and 2.7 uA a comparator). The first cut keeps the original
-comparator; the resistor-load design is the lead for the next attempt.
+comparator; the resistor-load design is the starting point of the next attempt.

@@ -57,7 +57,11 @@ The tests, which run the project's own measurement tests and then `signoff run` 
 
 ## Tools
 
-The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. CI_WALL_TIME
+The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. The whole `signoff run` took 78 s of wall time on 8 cores (9 CPU minutes) in a clean clone on 2026-12-23, against the 30 minutes that CI aims at; the own tests take a few seconds.
+
+## Verification notes
+
+The period, line-fit, power, loop-gain, delay and block-gain measurements are Tcl procedures in `scripts/measure.tcl`, tested in `tests/measure.test` on signals with known answers, both orders and signs, and missing or garbled inputs. The figures that decks compute inside ngspice with `meas` and `let` (the block benches, the mismatch bench's trip points, mirror ratios and Cf, and the leak bench's currents) have no tests of their own yet, and stand in `signoff/pending` under `deck_measure_tests`. The block benches and the corner crossings are run outside CI; their figures are in `doc/block_figures.md` and in section 5 of `doc/datasheet.rst`. Wire loads on the schematic are plain capacitors in `goomho_core` and `goomho`, estimates that the extracted core will replace.
 
 ## Layout of the repository
 
