@@ -1,8 +1,9 @@
 # ============================================================================
 # record_blocks.tcl    collects the block-bench figures of make blocks
 # ============================================================================
-# Usage: tclsh scripts/record_blocks.tcl CORNER...; reads the logs that
-# `signoff sim` left under build/signoff and prints one table row a figure.
+# Usage: tclsh scripts/record_blocks.tcl CORNER...; reads the run logs that
+# make blocks copied to build/blocks.BENCH.CORNER and prints one table row a
+# figure.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 

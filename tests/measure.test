@@ -91,6 +91,17 @@ test delay-early {a gate that falls before the crossing reads negative} -body {
     near [measure::ramp_delay [chain_rows] 1 1.1125 rise 2 0.9 fall 0.01] -20e-9 2e-9
 } -result 1
 
+test delay-fall {a falling ramp through 0.7 V, gate rising 40 ns later} -body {
+    set rows {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 2e-9}]
+        set gate [expr {$time < 1.04e-6 ? 0.0 : 1.8}]
+        lappend rows [list $time [expr {0.7 - 0.25e6 * ($time - 1e-6)}] $gate]
+    }
+    list [near [measure::ramp_delay $rows 1 0.7 fall 2 0.9 rise 0.01] 40e-9 2e-9] \
+         [catch {measure::ramp_delay $rows 1 0.7 rise 2 0.9 rise 0.01}]
+} -result {1 1}
+
 test delay-missing {a ramp that never reaches the level fails} -body {
     measure::ramp_delay [chain_rows] 1 2.0 rise 2 0.9 fall 0.01
 } -returnCodes error -match glob -result {*does not reach*}
