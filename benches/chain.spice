@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      {vdd}
@@ -44,7 +51,8 @@ foreach r 1e5 1e6 2e7
   let tstop = 0.1 / (0.4 / (8 * 2e-12 * $r)) + 1e-6
   alter rsenh = $r
   alter rsenl = $r
-  tran 2n $&tstop 0 2n
+  let tmax = 2e-9 * stepscale
+  tran $&tmax $&tstop 0 $&tmax
   wrdata chain_$r v(xh.xdut.vint) v(xh.xdut.xcore.xsteer.gp) v(xl.xdut.vint) v(xl.xdut.xcore.xsteer.gp)
 end
 .endc

@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      {vdd}
@@ -36,7 +43,7 @@ let k = 0
 foreach r 2e7 3e7 5e7 7e7 1e8
   let k = k + 1
   let tstop = 2.4 * 32e-12 * $r
-  let tmax = 32e-12 * $r / 500
+  let tmax = 32e-12 * $r / 500 * stepscale
   alter rsensor = $r
   tran $&tmax $&tstop 0 $&tmax
   wrdata linh_$&k v(q)

@@ -27,18 +27,22 @@ XMIRROR ID ISRC ISNK NB PB VDD 0 goomho_mirror
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
-* Ratio error is each output against Is/10, in percent.
+* Raw currents and the input node; the post step takes each output
+* against Is/10.
 .control
 set num_threads=1
-foreach case 25n 5u
+let k = 0
+foreach case 25e-9 5e-6
+  let k = k + 1
   alter iin dc = $case
   op
-  let source_pct = (i(vsrc) / ($case / 10) - 1) * 100
-  let sink_pct = (-i(vsnk) / ($case / 10) - 1) * 100
-  let headroom = v(id)
-  echo "source_pct_$case = $&source_pct"
-  echo "sink_pct_$case = $&sink_pct"
-  echo "input_node_v_$case = $&headroom"
+  let source = i(vsrc)
+  let sink = i(vsnk)
+  let input = v(id)
+  echo "input$&k = $case"
+  echo "source_current$&k = $&source"
+  echo "sink_current$&k = $&sink"
+  echo "input_node$&k = $&input"
 end
 .endc
 .end

@@ -1,78 +1,74 @@
-* mismatch: block figures that set the untrimmed period gain
+* mismatch: period gain of the whole circuit with each sample's mismatch
 * ============================================================================
-* mismatch.spice    V(SENSE), mirror ratios, trip points and Cf
+* mismatch.spice    line-fit gain at three resistances, block figures
 * ============================================================================
 
 * ---------------------------------------------------------------------------
 * Include
 * ---------------------------------------------------------------------------
-.include ../cells/goomho_bias.spice
-.include ../cells/goomho_vtoi.spice
-.include ../cells/goomho_mirror.spice
+.include ../cells/goomho.spice
+.include ../cells/goomho_core.spice
+.include goomho_fixture.spice
 .include ../cells/goomho_integrator.spice
-.include ../cells/goomho_comparator.spice
+
+* ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
 
 * ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
-.include goomho_sources.spice
-
-* ---------------------------------------------------------------------------
-* DUT: V-to-I and mirror at 1 MOhm
-* ---------------------------------------------------------------------------
-XVTOI   VREF SENSE SENSE ID NB PB VDD 0 goomho_vtoi
+VSUP    VSUP   0      {vdd}
 RSENSOR SENSE  0      1meg
 CSENSOR SENSE  0      5p
-XMIRROR ID ISRC ISNK NB PB VDD 0 goomho_mirror
-VSRC    ISRC   0      0.9
-VSNK    ISNK   0      0.9
 
 * ---------------------------------------------------------------------------
-* DUT: comparators, each input swept apart
+* DUT: whole circuit
 * ---------------------------------------------------------------------------
-* Each output carries one latch input as a plain gate load; a whole latch
-* would flip inside the sweep and stall it.
-* slow ramps through the thresholds at 1 mV/us, near the 20 MOhm slope
-VINTH   VINTH  0      pwl(0 1.07 2u 1.07 62u 1.13)
-VINTL   VINTL  0      pwl(0 0.73 2u 0.73 62u 0.67)
-XCH     VINTH VH R NB PB VDD 0 goomho_comparator
-XCL     VL VINTL S NB PB VDD 0 goomho_comparator
-XRP     RB     R      VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRN     RB     R      0      0    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSP     SB     S      VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSN     SB     S      0      0    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFIX    VSUP SENSE Q QN goomho_fixture
+.include goomho_start.spice
 
 * ---------------------------------------------------------------------------
-* DUT: integrator, Cf read as the imaginary part of its feedback admittance
+* DUT: Cf of a second integrator
 * ---------------------------------------------------------------------------
-XINT    VG VINT VINT VH VL NB PB VDD 0 goomho_integrator
-RDC     VINT   VG     100G
-IAC     0      VG     dc 0 ac 1
+* Cf is read as the imaginary part of the feedback admittance of its own
+* instance, since the oscillating circuit has no operating point to take an
+* AC run about. The instance draws its own mismatch; Cf varies with the
+* corner far more than between units.
+XCF     CG CINT CINT CH CL CNB CPB VSUP 0 goomho_integrator
+VCH     CH     0      1.1
+VCL     CL     0      0.7
+ICB     VSUP   CIB    100n
+XCBIAS  CIB CNB CPB VSUP 0 goomho_bias
+RDC     CINT   CG     100G
+IAC     0      CG     dc 0 ac 1
 
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
+* Three resistances span the range; the 20 MOhm run also keeps VINT and
+* SENSE, which give the block figures of this very sample: V(SENSE), both
+* trip points (VINT where Q turns; the loop delay moves it by under 0.1 mV
+* at this slope) and the two ramp rates.
 .control
 set num_threads=1
-op
-let sense = v(sense)
-let ratio_src = i(vsrc) / (v(sense) / 1e6 / 10)
-let ratio_snk = -i(vsnk) / (v(sense) / 1e6 / 10)
-echo "sense_v = $&sense"
-echo "ratio_source = $&ratio_src"
-echo "ratio_sink = $&ratio_snk"
+save v(q) v(xfix.xdut.vint) v(sense)
+let k = 0
+foreach r 1e5 1e6 2e7
+  let k = k + 1
+  let tstop = 2.4 * 32e-12 * $r
+  let tmax = 32e-12 * $r / 500 * stepscale
+  alter rsensor = $r
+  tran $&tmax $&tstop 0 $&tmax
+  wrdata mm_$&k v(q) v(xfix.xdut.vint) v(sense)
+  echo "rsense$&k = $r"
+end
 
-tran 20n 62u 0 20n
-meas tran time_h when v(r) = 0.8 rise = 1 from = 2u
-meas tran time_l when v(s) = 0.8 rise = 1 from = 2u
-let trip_h = 1.07 + 1e3 * (time_h - 2e-6)
-let trip_l = 0.73 - 1e3 * (time_l - 2e-6)
-echo "trip_h_v = $&trip_h"
-echo "trip_l_v = $&trip_l"
-
-ac lin 1 1k 1k
-let admittance = -1 / v(vint)
-let cf = imag(admittance) / (2 * pi * 1e3)
-echo "cf_f = $&cf"
+save v(cint)
+ac dec 1 1k 10k
+wrdata mm_cf v(cint)
 .endc
 .end

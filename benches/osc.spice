@@ -13,6 +13,9 @@
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
 .param rsense = 1meg
 .param period = {32p * rsense}
 
@@ -35,7 +38,8 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 .control
 set num_threads=1
 save v(q)
-tran 20n 90u 0 64n
+let tmax = 64e-9 * stepscale
+tran 20n 90u 0 $&tmax
 wrdata osc_q.txt v(q)
 echo "rsense_ohm = 1e6"
 .endc

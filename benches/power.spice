@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      {vdd}
@@ -30,9 +37,9 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * and the master bias.
 .control
 set num_threads=1
-save v(q) v(vsup) i(vsup) i(v.xfix.vrefs) i(v.xfix.vhs) i(v.xfix.vls) v(xfix.ibias)
-tran 2n 12u 0 2n
-let delivered = -v(vsup) * i(vsup) - 0.5 * i(v.xfix.vrefs) - 1.1 * i(v.xfix.vhs) - 0.7 * i(v.xfix.vls) + 100e-9 * v(xfix.ibias)
-wrdata power.txt v(q) delivered
+save v(q) v(vsup) i(vsup) v(xfix.refs) i(v.xfix.vrefs) v(xfix.hs) i(v.xfix.vhs) v(xfix.ls) i(v.xfix.vls) v(xfix.ibias)
+let tmax = 2e-9 * stepscale
+tran $&tmax 12u 0 $&tmax
+wrdata power.txt v(q) v(vsup) i(vsup) v(xfix.refs) i(v.xfix.vrefs) v(xfix.hs) i(v.xfix.vhs) v(xfix.ls) i(v.xfix.vls) v(xfix.ibias)
 .endc
 .end

@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 * Only the supply ramps; references and bias are present from the start.
@@ -30,7 +37,8 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 .control
 set num_threads=1
 save v(q)
-tran 64n 420u 0 64n uic
+let tmax = 64e-9 * stepscale
+tran $&tmax 420u 0 $&tmax uic
 wrdata startup_q.txt v(q)
 echo "ramp_s = 10e-6"
 .endc

@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      {vdd}
@@ -30,9 +37,10 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 .control
 set num_threads=1
 save v(q)
+let tmax = 64e-9 * stepscale
 foreach supply 1.62 1.8 1.98
   alter vsup dc = $supply
-  tran 64n 80u 0 64n
+  tran $&tmax 80u 0 $&tmax
   let tag = $supply * 100
   wrdata supply_$&tag v(q)
 end

@@ -94,31 +94,13 @@ CsW   sense_w 0 5p
 set num_threads=1
 save v(sense_a) v(sense_b) v(sense_s) v(sense_w) v(xw.g) i(vmeasa)
 op
-let err_a = (v(sense_a) - 0.5)*1000
-let err_b = (v(sense_b) - 0.5)*1000
-echo "sense_error_100k_mv = $&err_a"
-echo "sense_error_20m_mv = $&err_b"
+let sense_a = v(sense_a)
+let sense_b = v(sense_b)
+echo "sense_100k_v = $&sense_a"
+echo "sense_20m_v = $&sense_b"
 
+* VDD current of the 100 kOhm buffer; Is comes from the mirror's own supply
 tran 0.1u 200u 0 0.2u
-* VDD current of the 100 kOhm buffer over its idle last 100 us; Is comes
-* from the mirror's own supply
-meas tran idd_a avg i(vmeasa) from=100u to=200u
-let cur = idd_a*1e6
-echo "current_ua = $&cur"
-
-* follower-gate slew from 20% to 80% of the step
-meas tran g0 find v(xw.g) at=59u
-meas tran g1 find v(xw.g) at=199u
-let g20 = g0 + 0.2*(g1 - g0)
-let g80 = g0 + 0.8*(g1 - g0)
-meas tran t20 when v(xw.g)=g20 rise=1 from=60u
-meas tran t80 when v(xw.g)=g80 rise=1 from=60u
-let slew = 0.6*(g1 - g0)/((t80 - t20)*1e6)
-echo "slew_v_per_us = $&slew"
-
-* start-up: last time SENSE is more than 0.5 mV from VREF
-let bad = abs(v(sense_s) - 0.5) gt 0.5m
-let tlast = vecmax(bad*time)*1e6
-echo "settle_us = $&tlast"
+wrdata vtoi_tran i(vmeasa) v(xw.g) v(sense_s)
 .endc
 .end

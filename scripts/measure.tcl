@@ -6,6 +6,10 @@
 
 namespace eval measure {
     variable law_s_per_ohm 32e-12
+    # Shortest Q pulse taken as real. The shortest half period, at the
+    # current limit below the range, is about 0.8 us; a one-step numerical
+    # glitch lasts one time step, at most 1.3 us / 500 here.
+    variable min_pulse_s 200e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -117,9 +121,38 @@ proc measure::crossings {rows level edge {start 0.0} {column 1}} {
     return $times
 }
 
-# Periods between successive rising crossings.
+# Rising crossings left once every pulse, high or low, shorter than
+# min_pulse_s has been taken out with the two edges that bound it.
+proc measure::clean_rises {rows level {start 0.0} {column 1}} {
+    variable min_pulse_s
+    set edges {}
+    foreach time [crossings $rows $level rise $start $column] {
+        lappend edges [list $time rise]
+    }
+    foreach time [crossings $rows $level fall $start $column] {
+        lappend edges [list $time fall]
+    }
+    set kept {}
+    foreach edge [lsort -real -index 0 $edges] {
+        if {[llength $kept] > 0
+            && [lindex $edge 0] - [lindex $kept end 0] < $min_pulse_s} {
+            set kept [lrange $kept 0 end-1]
+        } else {
+            lappend kept $edge
+        }
+    }
+    set rises {}
+    foreach edge $kept {
+        if {[lindex $edge 1] eq "rise"} {
+            lappend rises [lindex $edge 0]
+        }
+    }
+    return $rises
+}
+
+# Periods between successive rising crossings, glitches taken out.
 proc measure::periods {rows level {start 0.0} {column 1}} {
-    set edges [crossings $rows $level rise $start $column]
+    set edges [clean_rises $rows $level $start $column]
     if {[llength $edges] < 2} {
         error "measure: fewer than two rising edges, no period"
     }
@@ -373,4 +406,227 @@ proc measure::phase_margin {loop_gain} {
         set previous [list $frequency $magnitude $phase]
     }
     error "measure: loop gain never falls through unity"
+}
+
+# ----------------------------------------------------------------------------
+# Values, ramps and sums
+# ----------------------------------------------------------------------------
+
+# Value of a column at a time, linearly interpolated between samples.
+proc measure::value_at {rows time {column 1}} {
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set value [lindex $row $column]
+        if {$t == $time} {
+            return $value
+        }
+        if {$previous ne {} && $t > $time} {
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $value]
+    }
+    error "measure: time $time lies outside the data"
+}
+
+# Value of column at the first crossing of level by column_edge in the
+# given direction at or after start: a trip point read off a ramp.
+proc measure::value_at_edge {rows column level column_edge edge {start 0.0}} {
+    set time [lindex [crossings $rows $level $edge $start $column_edge] 0]
+    if {$time eq ""} {
+        error "measure: column $column_edge never crosses $level ($edge)"
+    }
+    return [value_at $rows $time $column]
+}
+
+# Magnitude of the slope of a ramp between two levels, in units a second,
+# from its last passage through both in the given direction before stop.
+proc measure::ramp_rate {rows column low high edge {stop Inf}} {
+    if {$high <= $low} {
+        error "measure: ramp levels $low and $high are not in order"
+    }
+    set first [expr {$edge eq "rise" ? $low : $high}]
+    set second [expr {$edge eq "rise" ? $high : $low}]
+    set end {}
+    foreach time [crossings $rows $second $edge 0.0 $column] {
+        if {$time < $stop} {
+            set end $time
+        }
+    }
+    if {$end eq ""} {
+        error "measure: column $column never ramps through $second ($edge)"
+    }
+    set begin {}
+    foreach time [crossings $rows $first $edge 0.0 $column] {
+        if {$time < $end} {
+            set begin $time
+        }
+    }
+    if {$begin eq ""} {
+        error "measure: column $column never ramps through $first ($edge)"
+    }
+    return [expr {($high - $low) / ($end - $begin)}]
+}
+
+# The largest sum of magnitudes among sets of signed values, with the index
+# of that set.
+proc measure::worst_magnitude_sum {sets} {
+    if {[llength $sets] == 0} {
+        error "measure: no sets to sum"
+    }
+    set worst -1.0
+    set index 0
+    set worst_index -1
+    foreach values $sets {
+        if {[llength $values] == 0} {
+            error "measure: set $index is empty"
+        }
+        set sum 0.0
+        foreach value $values {
+            if {![finite $value]} {
+                error "measure: not a number in set $index: $value"
+            }
+            set sum [expr {$sum + abs($value)}]
+        }
+        if {$sum > $worst} {
+            set worst $sum
+            set worst_index $index
+        }
+        incr index
+    }
+    return [list $worst $worst_index]
+}
+
+# Feedback capacitance of an integrator from one AC row {frequency re im}
+# of its output, with 1 A driven into its virtual ground: the feedback
+# admittance is -1 / V(out), and its imaginary part is 2 pi f C.
+proc measure::feedback_capacitance {row} {
+    if {[llength $row] < 3} {
+        error "measure: an AC row needs frequency, real and imaginary part"
+    }
+    lassign $row frequency re im
+    foreach value [list $frequency $re $im] {
+        if {![finite $value]} {
+            error "measure: not a number in the AC row: $value"
+        }
+    }
+    if {$frequency <= 0} {
+        error "measure: frequency $frequency is not positive"
+    }
+    lassign [complex_div -1.0 0.0 $re $im] - admittance_im
+    set capacitance [expr {$admittance_im / (2.0 * acos(-1.0) * $frequency)}]
+    if {$capacitance <= 0} {
+        error "measure: feedback capacitance $capacitance is not positive"
+    }
+    return $capacitance
+}
+
+# ----------------------------------------------------------------------------
+# Block-bench readings
+# ----------------------------------------------------------------------------
+
+# Error of a measured current against its expected value, in percent. A
+# current of the wrong sign fails, since it means a swapped terminal.
+proc measure::ratio_error_pct {measured expected} {
+    foreach value [list $measured $expected] {
+        if {![finite $value]} {
+            error "measure: not a number: $value"
+        }
+    }
+    if {$expected <= 0} {
+        error "measure: expected value $expected is not positive"
+    }
+    if {$measured <= 0} {
+        error "measure: measured value $measured flows the wrong way"
+    }
+    return [expr {100.0 * ($measured / $expected - 1.0)}]
+}
+
+# Lag of an integrator at one ramp: VG is read where VINT passes level
+# rising and falling between time0 and time1, the ramp's slope from VINT
+# half_width either side of each passage. Returns a dict with the lag
+# (half the VG difference over the mean slope), the VG shift, the slope and
+# both passage times.
+proc measure::ramp_lag {rows column_vint column_vg level time0 time1 half_width} {
+    set rise [lindex [crossings $rows $level rise $time0 $column_vint] 0]
+    set fall [lindex [crossings $rows $level fall $time0 $column_vint] 0]
+    if {$rise eq "" || $fall eq "" || $rise > $time1 || $fall > $time1} {
+        error "measure: VINT does not pass $level both ways between $time0 and $time1"
+    }
+    set slopes {}
+    foreach time [list $rise $fall] {
+        set before [value_at $rows [expr {$time - $half_width}] $column_vint]
+        set after [value_at $rows [expr {$time + $half_width}] $column_vint]
+        lappend slopes [expr {abs($after - $before) / (2.0 * $half_width)}]
+    }
+    set slope [expr {([lindex $slopes 0] + [lindex $slopes 1]) / 2.0}]
+    if {$slope <= 0} {
+        error "measure: VINT does not ramp at $level"
+    }
+    set shift [expr {abs([value_at $rows $rise $column_vg] - [value_at $rows $fall $column_vg]) / 2.0}]
+    return [dict create lag_s [expr {$shift / $slope}] shift_v $shift slope $slope \
+        rise_s $rise fall_s $fall]
+}
+
+# Slew of a step from 20 % to 80 % of its swing, in units a second. The
+# levels before and after the step are read at time_before and time_after;
+# the step starts after time_start and must rise.
+proc measure::step_slew {rows column time_before time_after time_start} {
+    set low [value_at $rows $time_before $column]
+    set high [value_at $rows $time_after $column]
+    if {$high <= $low} {
+        error "measure: the step does not rise ($low to $high)"
+    }
+    set level20 [expr {$low + 0.2 * ($high - $low)}]
+    set level80 [expr {$low + 0.8 * ($high - $low)}]
+    set time20 [lindex [crossings $rows $level20 rise $time_start $column] 0]
+    set time80 [lindex [crossings $rows $level80 rise $time_start $column] 0]
+    if {$time20 eq "" || $time80 eq "" || $time80 <= $time20} {
+        error "measure: the step does not pass 20 % and 80 % in order"
+    }
+    return [expr {0.6 * ($high - $low) / ($time80 - $time20)}]
+}
+
+# Last sample time at which a column lies more than tolerance from target;
+# the start of the data where it never does.
+proc measure::settle_time {rows column target tolerance} {
+    if {$tolerance <= 0} {
+        error "measure: tolerance $tolerance is not positive"
+    }
+    set last [lindex $rows 0 0]
+    foreach row $rows {
+        set value [lindex $row $column]
+        if {![finite $value]} {
+            error "measure: not a number in column $column: $value"
+        }
+        if {abs($value - $target) > $tolerance} {
+            set last [lindex $row 0]
+        }
+    }
+    if {$last == [lindex $rows end 0]} {
+        error "measure: column $column never settles within $tolerance of $target"
+    }
+    return $last
+}
+
+# Power that a set of sources delivers, from pairs {voltage current}, where
+# the current is the branch current that ngspice reports: positive into the
+# source's positive terminal, so a source that delivers power reads negative.
+proc measure::delivered_power {pairs} {
+    if {[llength $pairs] == 0} {
+        error "measure: no sources"
+    }
+    set power 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "measure: a source needs a voltage and a current: $pair"
+        }
+        lassign $pair voltage current
+        if {![finite $voltage] || ![finite $current]} {
+            error "measure: not a number in source $pair"
+        }
+        set power [expr {$power - $voltage * $current}]
+    }
+    return $power
 }

@@ -89,14 +89,26 @@ proc post_startup {} {
 
 proc post_power {} {
     global q_level
-    set rows [measure::read_table [run_file power.txt] 4]
-    set edges [measure::crossings $rows $q_level rise]
+    set rows [measure::read_table [run_file power.txt] 20]
+
+    # columns: Q 1, then voltage and branch current of the supply and the
+    # three references (3 to 17), and the IBIAS pin 19, fed 100 nA
+    set power_rows {}
+    foreach row $rows {
+        set pairs {}
+        foreach column {3 7 11 15} {
+            lappend pairs [list [lindex $row $column] [lindex $row [expr {$column + 2}]]]
+        }
+        lappend pairs [list [lindex $row 19] -100e-9]
+        lappend power_rows [list [lindex $row 0] [lindex $row 1] [measure::delivered_power $pairs]]
+    }
+    set edges [measure::clean_rises $power_rows $q_level]
     if {[llength $edges] < 3} {
         error "post: fewer than three Q edges for the power window"
     }
     set time0 [lindex $edges end-2]
     set time1 [lindex $edges end]
-    say analog_uw [expr {1e6 * [measure::mean_between $rows $time0 $time1 3]}]
+    say analog_uw [expr {1e6 * [measure::mean_between $power_rows $time0 $time1 2]}]
 }
 
 proc post_chain {} {
@@ -122,24 +134,113 @@ proc post_loop {} {
 }
 
 proc post_mismatch {} {
+    global q_level
     set figures [log_figures]
-    set gain [measure::block_gain_pct \
-        [measure::figure $figures cf_f] \
-        [measure::figure $figures trip_h_v] \
-        [measure::figure $figures trip_l_v] \
-        [measure::figure $figures sense_v] \
-        [measure::figure $figures ratio_source] \
-        [measure::figure $figures ratio_sink]]
-    say gain_error_pct $gain
+    set resistances {}
+    set periods {}
+    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
+        set rows [measure::read_table [run_file mm_$k] 6]
+        lappend resistances [dict get $figures rsense$k]
+        lappend periods [measure::last_period $rows $q_level]
+    }
+    set fit [measure::line_fit $resistances $periods]
+    say gain_error_pct [dict get $fit gain_error_pct]
+
+    # block figures of the same sample, from its slowest run
+    set resistance [lindex $resistances end]
+    set rows [measure::read_table [run_file mm_[llength $resistances]] 6]
+    set edges [measure::clean_rises $rows $q_level]
+    if {[llength $edges] < 2} {
+        error "post: fewer than two Q edges in the slowest run"
+    }
+    set time0 [lindex $edges end-1]
+    set time1 [lindex $edges end]
+    set sense [measure::mean_between $rows $time0 $time1 5]
+    set trip_high [measure::value_at_edge $rows 3 $q_level 1 fall $time0]
+    set trip_low [measure::value_at_edge $rows 3 $q_level 1 rise $time0]
+    set rate_source [measure::ramp_rate $rows 3 0.8 1.0 fall $time1]
+    set rate_sink [measure::ramp_rate $rows 3 0.8 1.0 rise $time1]
+    set cf_rows [measure::read_table [run_file mm_cf] 3]
+    set cf [measure::feedback_capacitance [lindex $cf_rows 0]]
+    set tenth [expr {$sense / $resistance / 10.0}]
+    set ratio_source [expr {$cf * $rate_source / $tenth}]
+    set ratio_sink [expr {$cf * $rate_sink / $tenth}]
+    say sense_v $sense
+    say trip_h_v $trip_high
+    say trip_l_v $trip_low
+    say cf_pf [expr {$cf * 1e12}]
+    say ratio_source $ratio_source
+    say ratio_sink $ratio_sink
+    say block_gain_error_pct [measure::block_gain_pct $cf $trip_high $trip_low $sense $ratio_source $ratio_sink]
 }
 
 proc post_leak {} {
-    set figures [log_figures]
-    set total 0.0
-    foreach name {source_switch_pa sink_switch_pa integrator_input_pa} {
-        set total [expr {$total + abs([measure::figure $figures $name])}]
+    set runs {}
+    set voltages {}
+    foreach tag {7 11} {
+        set row [lindex [measure::read_table [run_file leak_$tag] 10] end]
+        set currents [lmap column {1 3 5} {expr {[lindex $row $column] * 1e12}}]
+        lappend runs $currents
+        lassign $currents source sink input
+        say source_switch_${tag}_pa $source
+        say sink_switch_${tag}_pa $sink
+        say integrator_input_${tag}_pa $input
+        say idle_source_${tag}_v [lindex $row 7]
+        say idle_sink_${tag}_v [lindex $row 9]
     }
-    say integrator_pa $total
+    say integrator_pa [lindex [measure::worst_magnitude_sum $runs] 0]
+}
+
+proc post_mirror {} {
+    set figures [log_figures]
+    foreach k {1 2} tag {25n 5u} {
+        set tenth [expr {[measure::figure $figures input$k] / 10.0}]
+        set source [measure::figure $figures source_current$k]
+        set sink [expr {-[measure::figure $figures sink_current$k]}]
+        say source_pct_$tag [measure::ratio_error_pct $source $tenth]
+        say sink_pct_$tag [measure::ratio_error_pct $sink $tenth]
+        say input_node_v_$tag [measure::figure $figures input_node$k]
+    }
+}
+
+proc post_vtoi {} {
+    set figures [log_figures]
+    say sense_error_100k_mv [expr {1e3 * ([measure::figure $figures sense_100k_v] - 0.5)}]
+    say sense_error_20m_mv [expr {1e3 * ([measure::figure $figures sense_20m_v] - 0.5)}]
+    set rows [measure::read_table [run_file vtoi_tran] 6]
+    say current_ua [expr {1e6 * [measure::mean_between $rows 100e-6 200e-6 1]}]
+    say slew_v_per_us [expr {1e-6 * [measure::step_slew $rows 3 59e-6 199e-6 60e-6]}]
+    say settle_us [expr {1e6 * [measure::settle_time $rows 5 0.5 0.5e-3]}]
+}
+
+proc post_integ {} {
+    set loop [measure::tian_loop_gain \
+        [measure::read_table [run_file integ_tian_voltage.txt] 6] \
+        [measure::read_table [run_file integ_tian_current.txt] 6]]
+    set margin [measure::phase_margin $loop]
+    say fu_mhz [expr {[dict get $margin crossover_hz] * 1e-6}]
+    say pm_deg [dict get $margin pm_deg]
+
+    # columns: VINT 1, VG 3, VCM 5, I(VDD) 7, Cc current 9, tail unit 11
+    set rows [measure::read_table [run_file integ_tran] 12]
+    say current_ua [expr {-1e6 * [measure::mean_between $rows 0.5e-6 1.9e-6 7]}]
+    say vcm_mv [expr {1e3 * [measure::mean_between $rows 0.5e-6 1.9e-6 5]}]
+    set tail [expr {9.0 * [measure::mean_between $rows 0.5e-6 1.9e-6 11]}]
+    set level [expr {[measure::value_at $rows 1.9e-6 1] + 0.035}]
+
+    # 0.25 V/us, 25 mV/us and 1.25 mV/us, as the steered current of
+    # 100 kOhm, 1 MOhm and 20 MOhm
+    set fast [measure::ramp_lag $rows 1 3 $level 2e-6 4e-6 40e-9]
+    set medium [measure::ramp_lag $rows 1 3 $level 5e-6 18e-6 0.4e-6]
+    set slow [measure::ramp_lag $rows 1 3 $level 20e-6 262e-6 8e-6]
+    say lag_ns [expr {1e9 * [dict get $fast lag_s]}]
+    say vg_lag_mv [expr {1e3 * [dict get $fast shift_v]}]
+    say slope_v_us [expr {1e-6 * [dict get $fast slope]}]
+    set cc_rise [measure::value_at $rows [dict get $fast rise_s] 9]
+    set cc_fall [measure::value_at $rows [dict get $fast fall_s] 9]
+    say stage1_pct [expr {100.0 * (abs($cc_rise) + abs($cc_fall)) / 2.0 / $tail}]
+    say lag_1m_ns [expr {1e9 * [dict get $medium lag_s]}]
+    say lag_20m_ns [expr {1e9 * [dict get $slow lag_s]}]
 }
 
 # ----------------------------------------------------------------------------

@@ -51,6 +51,30 @@ test period-edge-name {edge must be rise or fall} -body {
     measure::crossings [square 10e-6 0.5 2] 0.9 up
 } -returnCodes error -match glob -result {*rise or fall*}
 
+# a one-sample pulse of the given level at the given time
+proc glitch {rows time value} {
+    lmap row $rows {
+        expr {abs([lindex $row 0] - $time) < 5e-9 ? [list [lindex $row 0] $value] : $row}
+    }
+}
+
+test period-glitch-high {a one-step spike in the low phase is no edge} -body {
+    set rows [glitch [square 32e-6 0.5 4 3e-6] 25e-6 1.8]
+    list [llength [measure::crossings $rows 0.9 rise]] \
+        [near [measure::last_period $rows 0.9] 32e-6 20e-9] \
+        [llength [measure::periods $rows 0.9]]
+} -result {5 1 3}
+
+test period-glitch-low {a one-step dip in the high phase is no edge} -body {
+    set rows [glitch [square 32e-6 0.5 4 3e-6] 70e-6 0.0]
+    list [near [measure::last_period $rows 0.9] 32e-6 20e-9] \
+        [llength [measure::periods $rows 0.9]]
+} -result {1 3}
+
+test period-short-kept {a 0.4 us pulse is longer than the limit and stays} -body {
+    near [measure::last_period [square 0.8e-6 0.5 6] 0.9] 0.8e-6 20e-9
+} -result 1
+
 test mean-known {mean of a 1 V to 3 V ramp is 2 V} -body {
     near [measure::mean_between {{0 1.0} {1 2.0} {2 3.0}} 0 2] 2.0 1e-12
 } -result 1
