@@ -630,3 +630,93 @@ proc measure::delivered_power {pairs} {
     }
     return $power
 }
+
+# Largest change in percent between two sets of figures, over the names
+# that match pattern, with the name that moved most. Both sets must hold
+# every such name.
+proc measure::worst_change_pct {before after pattern} {
+    set worst -1.0
+    set worst_name ""
+    foreach name [lsort [dict keys $before]] {
+        if {![string match $pattern $name]} continue
+        if {![dict exists $after $name]} {
+            error "measure: figure $name is missing from the second run"
+        }
+        set reference [dict get $before $name]
+        if {$reference == 0} {
+            error "measure: figure $name is zero"
+        }
+        set change [expr {100.0 * abs([dict get $after $name] - $reference) / abs($reference)}]
+        if {$change > $worst} {
+            set worst $change
+            set worst_name $name
+        }
+    }
+    if {$worst_name eq ""} {
+        error "measure: no figure matches $pattern"
+    }
+    return [list $worst $worst_name]
+}
+
+# Least-squares line through a column between two times: {offset slope},
+# with the offset taken at time zero.
+proc measure::line_between {rows time0 time1 {column 1}} {
+    set n 0
+    set st 0.0; set sv 0.0; set stt 0.0; set stv 0.0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $time0 || $t > $time1} continue
+        set v [lindex $row $column]
+        incr n
+        set st [expr {$st + $t}]
+        set sv [expr {$sv + $v}]
+        set stt [expr {$stt + $t * $t}]
+        set stv [expr {$stv + $t * $v}]
+    }
+    if {$n < 3} {
+        error "measure: fewer than three samples between $time0 and $time1"
+    }
+    set det [expr {$n * $stt - $st * $st}]
+    if {$det <= 0} {
+        error "measure: the samples between $time0 and $time1 span no time"
+    }
+    set slope [expr {($n * $stv - $st * $sv) / $det}]
+    return [list [expr {($sv - $slope * $st) / $n}] $slope]
+}
+
+# Disturbance of VG and the step in VINT at a switch edge at time edge.
+# VG is taken against its mean over the settled stretch before the edge,
+# its largest excursion within after of the edge; the VINT step is the gap
+# at the edge between the ramps before and after, each fitted over span
+# and extrapolated, so the reversal of the ramp itself adds nothing.
+proc measure::edge_kick {rows column_vg column_vint edge before after span} {
+    lassign [line_between $rows [expr {$edge - $before}] [expr {$edge - $before / 4.0}] $column_vg] vg_offset vg_slope
+    set vg_rest [expr {$vg_offset + $vg_slope * ($edge - $before / 2.0)}]
+    set peak 0.0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $edge || $t > $edge + $after} continue
+        set deviation [expr {[lindex $row $column_vg] - $vg_rest}]
+        if {abs($deviation) > abs($peak)} {
+            set peak $deviation
+        }
+    }
+    lassign [line_between $rows [expr {$edge - $before}] [expr {$edge - $before + $span}] $column_vint] a0 b0
+    lassign [line_between $rows [expr {$edge + $after}] [expr {$edge + $after + $span}] $column_vint] a1 b1
+    set step [expr {($a1 + $b1 * $edge) - ($a0 + $b0 * $edge)}]
+    return [dict create vg_peak_v $peak vint_step_v $step]
+}
+
+# Charge that a current carries beyond its settled value in the window
+# after an edge, counted along the settled current: the integral over
+# [edge, edge + window] less the settled current, the mean over the next
+# window, times the window.
+proc measure::excess_charge {rows column edge window} {
+    set settled [mean_between $rows [expr {$edge + $window}] [expr {$edge + 2.0 * $window}] $column]
+    if {$settled == 0} {
+        error "measure: no settled current after the edge at $edge"
+    }
+    set total [expr {[mean_between $rows $edge [expr {$edge + $window}] $column] * $window}]
+    set excess [expr {$total - $settled * $window}]
+    return [expr {$settled > 0 ? $excess : -$excess}]
+}

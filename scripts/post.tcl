@@ -108,6 +108,7 @@ proc post_power {} {
     }
     set time0 [lindex $edges end-2]
     set time1 [lindex $edges end]
+    say period_us [expr {1e6 * ($time1 - $time0) / 2.0}]
     say analog_uw [expr {1e6 * [measure::mean_between $power_rows $time0 $time1 2]}]
 }
 
@@ -144,6 +145,9 @@ proc post_mismatch {} {
         lappend periods [measure::last_period $rows $q_level]
     }
     set fit [measure::line_fit $resistances $periods]
+    foreach r $resistances t $periods {
+        say period_[format %.0f [expr {$r / 1e3}]]k_us [expr {$t * 1e6}]
+    }
     say gain_error_pct [dict get $fit gain_error_pct]
 
     # block figures of the same sample, from its slowest run
@@ -241,6 +245,24 @@ proc post_integ {} {
     say stage1_pct [expr {100.0 * (abs($cc_rise) + abs($cc_fall)) / 2.0 / $tail}]
     say lag_1m_ns [expr {1e9 * [dict get $medium lag_s]}]
     say lag_20m_ns [expr {1e9 * [dict get $slow lag_s]}]
+}
+
+proc post_kick {} {
+    global q_level
+    set rows [measure::read_table [run_file kick_tran] 10]
+    set rises [measure::clean_rises $rows $q_level]
+    set falls [measure::crossings $rows $q_level fall [lindex $rises end-1]]
+    if {[llength $rises] < 3 || [llength $falls] < 1} {
+        error "post: too few Q edges at 100 kOhm"
+    }
+
+    # Q falling turns the source on, Q rising the sink; each switch's drain
+    # current (columns 7 and 9) gives the charge beyond the steered current
+    foreach side {source sink} edge [list [lindex $falls 0] [lindex $rises end-1]] column {7 9} {
+        set kick [measure::edge_kick $rows 3 5 $edge 0.8e-6 0.5e-6 0.5e-6]
+        say vg_${side}_mv [expr {1e3 * [dict get $kick vg_peak_v]}]
+        say charge_${side}_fc [expr {1e15 * [measure::excess_charge $rows $column $edge 0.6e-6]}]
+    }
 }
 
 # ----------------------------------------------------------------------------

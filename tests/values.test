@@ -105,4 +105,101 @@ test cf-garbled {a row that is no number fails} -body {
     measure::feedback_capacitance {1e3 nan 1e8}
 } -returnCodes error -match glob -result {*not a number*}
 
+test change-worst {the larger move wins in either order of names} -body {
+    set first [measure::worst_change_pct {period_a_us 10.0 period_b_us 20.0} \
+        {period_a_us 10.01 period_b_us 20.0} period_*]
+    set second [measure::worst_change_pct {period_b_us 20.0 period_a_us 10.0} \
+        {period_b_us 19.99 period_a_us 10.0} period_*]
+    list [near [lindex $first 0] 0.1 1e-9] [lindex $first 1] \
+        [near [lindex $second 0] 0.05 1e-9] [lindex $second 1]
+} -result {1 period_a_us 1 period_b_us}
+
+test change-pattern {figures outside the pattern are left out} -body {
+    lindex [measure::worst_change_pct {period_us 10.0 gain 1.0} {period_us 10.0 gain 2.0} period_*] 0
+} -result 0.0
+
+test change-missing {a figure missing from the second run fails} -body {
+    measure::worst_change_pct {period_us 10.0} {} period_*
+} -returnCodes error -match glob -result {*missing*}
+
+test change-none {no matching figure fails} -body {
+    measure::worst_change_pct {gain 1.0} {gain 1.0} period_*
+} -returnCodes error -match glob -result {*no figure*}
+
+test line-known {a line through exact samples} -body {
+    lassign [measure::line_between {{0 1.0} {1 3.0} {2 5.0} {3 7.0}} 0 3] offset slope
+    list [near $offset 1.0 1e-12] [near $slope 2.0 1e-12]
+} -result {1 1}
+
+test line-short {two samples are too few} -body {
+    measure::line_between {{0 1.0} {1 3.0} {2 5.0}} 0 1
+} -returnCodes error -match glob -result {*fewer than three*}
+
+# VINT falls at 0.25 V/us up to 2 us and then rises, with a step of step
+# volts at the edge; VG rests at 0.9 V and dips by dip volts for 100 ns
+proc kicked {step dip} {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 10e-9}]
+        if {$t < 2e-6} {
+            set vint [expr {1.1 - 0.25e6 * $t}]
+        } else {
+            set vint [expr {0.6 + $step + 0.25e6 * ($t - 2e-6)}]
+        }
+        set vg [expr {$t >= 2e-6 && $t < 2.1e-6 ? 0.9 + $dip : 0.9}]
+        lappend rows [list $t $vg $vint]
+    }
+    return $rows
+}
+
+test kick-known {a 20 mV VINT step and a 150 mV VG dip} -body {
+    set kick [measure::edge_kick [kicked 0.02 -0.15] 1 2 2e-6 0.8e-6 0.5e-6 0.5e-6]
+    list [near [dict get $kick vint_step_v] 0.02 1e-6] [near [dict get $kick vg_peak_v] -0.15 1e-9]
+} -result {1 1}
+
+test kick-sign {a step the other way reads negative} -body {
+    set kick [measure::edge_kick [kicked -0.01 0.05] 1 2 2e-6 0.8e-6 0.5e-6 0.5e-6]
+    list [near [dict get $kick vint_step_v] -0.01 1e-6] [near [dict get $kick vg_peak_v] 0.05 1e-9]
+} -result {1 1}
+
+test kick-clean {a clean reversal reads no step} -body {
+    near [dict get [measure::edge_kick [kicked 0.0 0.0] 1 2 2e-6 0.8e-6 0.5e-6 0.5e-6] vint_step_v] 0.0 1e-9
+} -result 1
+
+test kick-short {an edge too near the end of the data fails} -body {
+    measure::edge_kick [kicked 0.0 0.0] 1 2 3.8e-6 0.8e-6 0.5e-6 0.5e-6
+} -returnCodes error -match glob -result {*fewer than three*}
+
+# a current that turns on at 1 us to level, with a 50 ns spike of spike amps;
+# sampled every 10 ns, the trapezoid rule gives 45 ns of the spike
+proc pulsed {level spike} {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set i [expr {$t < 1e-6 ? 0.0 : $level}]
+        if {$t >= 1e-6 && $t < 1.05e-6} {
+            set i [expr {$i + $spike}]
+        }
+        lappend rows [list $t $i]
+    }
+    return $rows
+}
+
+test excess-known {a 1 uA spike for 50 ns on 0.5 uA is 50 fC} -body {
+    near [measure::excess_charge [pulsed 0.5e-6 1e-6] 1 1e-6 1e-6] 45e-15 1e-15
+} -result 1
+
+test excess-sign {the same spike on a negative current counts along it} -body {
+    list [near [measure::excess_charge [pulsed -0.5e-6 -1e-6] 1 1e-6 1e-6] 45e-15 1e-15] \
+        [near [measure::excess_charge [pulsed -0.5e-6 1e-6] 1 1e-6 1e-6] -45e-15 1e-15]
+} -result {1 1}
+
+test excess-none {a clean step carries no excess} -body {
+    near [measure::excess_charge [pulsed 0.5e-6 0.0] 1 1e-6 1e-6] 0.0 1e-18
+} -result 1
+
+test excess-off {no settled current fails} -body {
+    measure::excess_charge [pulsed 0.0 0.0] 1 1e-6 1e-6
+} -returnCodes error -match glob -result {*no settled current*}
+
 cleanupTests
