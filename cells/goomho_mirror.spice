@@ -6,20 +6,21 @@
 * ---------------------------------------------------------------------------
 * PMOS units: gate line ID, cascode gate VCP
 * ---------------------------------------------------------------------------
-* W = 16 um, L = 4 um: 0.73 mV Vt sigma a unit, and Vsg low enough at 5 uA
-* in ss_cold to leave the follower drain above 0.7 V
+* W = 64 um, L = 4 um: 256 um^2 a unit for matching, since the units run
+* in weak inversion where the current follows Vt at 1/(n Ut); W/L = 16
+* keeps Vsg at 5 uA low enough in ss_cold for the follower drain
 
 * input, ten units
-XMP1A  XA   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1B  XB   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1C  XC   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1D  XD   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1E  XE   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1F  XF   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1G  XG   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1H  XH   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1I  XI   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP1J  XJ   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP1A  XA   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1B  XB   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1C  XC   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1D  XD   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1E  XE   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1F  XF   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1G  XG   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1H  XH   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1I  XI   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMP1J  XJ   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * input cascodes: W/L = 8 keeps them near weak inversion for a low Vsg
 XMP2A  ID   VCP  XA   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2B  ID   VCP  XB   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -33,36 +34,36 @@ XMP2I  ID   VCP  XI   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.
 XMP2J  ID   VCP  XJ   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source output, one unit
-XMP1S  XS   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP1S  XS   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMP2S  ISRC VCP  XS   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS reference output, one unit
-XMP1N  XN   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP1N  XN   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMP2N  NREF VCP  XN   VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * half unit feeding the NMOS cascode replica
-XMP1R  XR   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP1R  XR   ID   VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMP2R  VCN  VCP  XR   VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dummies at the array ends
-XMPD1  VDD  VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPD2  VDD  VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPD1  VDD  VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPD2  VDD  VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=64 L=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---------------------------------------------------------------------------
 * NMOS units: gate line NREF, cascode gate VCN
 * ---------------------------------------------------------------------------
-* W = L = 8 um: 0.42 mV Vt sigma a unit
-XMN3I  YI   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = L = 16 um: 256 um^2 a unit for matching, as the PMOS units
+XMN3I  YI   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN4I  NREF VCN  YI   VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN3O  YO   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3O  YO   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN4O  ISNK VCN  YO   VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * half unit feeding the PMOS cascode replica
-XMN3R  YR   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3R  YR   NREF VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN4R  VCP  VCN  YR   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XMND1  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMND2  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMND1  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMND2  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------------------
 * Cascode replicas

@@ -720,3 +720,17 @@ proc measure::excess_charge {rows column edge window} {
     set excess [expr {$total - $settled * $window}]
     return [expr {$settled > 0 ? $excess : -$excess}]
 }
+
+# Saturation margin Vds - Vdsat of a device, by magnitude, so PMOS and NMOS
+# readings compare alike; negative in triode.
+proc measure::saturation_margin {vds vdsat} {
+    foreach value [list $vds $vdsat] {
+        if {![finite $value]} {
+            error "measure: not a number: $value"
+        }
+    }
+    if {$vds * $vdsat < 0} {
+        error "measure: Vds $vds and Vdsat $vdsat differ in sign"
+    }
+    return [expr {abs($vds) - abs($vdsat)}]
+}

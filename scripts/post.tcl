@@ -265,6 +265,26 @@ proc post_kick {} {
     }
 }
 
+proc post_headroom {} {
+    set figures [log_figures]
+    set devices {follower src_input src_input_cascode src_output src_output_cascode
+                 nref_output nref_output_cascode snk_input snk_input_cascode
+                 snk_output snk_output_cascode}
+    foreach k {1 2} tag {100k 20m} {
+        set worst Inf
+        foreach device $devices {
+            set margin [measure::saturation_margin \
+                [measure::figure $figures vds_$device$k] [measure::figure $figures vdsat_$device$k]]
+            say margin_${device}_${tag}_mv [expr {1e3 * $margin}]
+            set worst [expr {min($worst, $margin)}]
+        }
+        say worst_margin_${tag}_mv [expr {1e3 * $worst}]
+        foreach device {src_switch snk_switch} {
+            say drop_${device}_${tag}_mv [expr {1e3 * abs([measure::figure $figures vds_$device$k])}]
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------

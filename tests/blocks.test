@@ -118,4 +118,24 @@ test power-empty {no sources fail} -body {
     measure::delivered_power {}
 } -returnCodes error -match glob -result {*no sources*}
 
+test margin-known {0.3 V across a device that needs 0.1 V} -body {
+    near [measure::saturation_margin 0.3 0.1] 0.2 1e-12
+} -result 1
+
+test margin-triode {the order matters: a device in triode reads negative} -body {
+    near [measure::saturation_margin 0.1 0.3] -0.2 1e-12
+} -result 1
+
+test margin-pmos {PMOS readings of negative sign compare by magnitude} -body {
+    near [measure::saturation_margin -0.3 -0.1] 0.2 1e-12
+} -result 1
+
+test margin-sign {mixed signs fail} -body {
+    measure::saturation_margin 0.3 -0.1
+} -returnCodes error -match glob -result {*differ in sign*}
+
+test margin-garbled {a word fails} -body {
+    measure::saturation_margin 0.3 x
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
