@@ -68,15 +68,27 @@ XMND2  VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=3
 * ---------------------------------------------------------------------------
 * Cascode replicas
 * ---------------------------------------------------------------------------
-* Each replica diode is 48 times weaker than its cascode at half the current,
-* so the unit under it keeps about nUt ln 24 plus a little; the fixed 100 nA
-* keeps both replicas alive when Is is zero, which breaks the loop between
-* the two mirrors, and only raises that drop at the low end.
+* Each replica diode is far weaker than its cascode at half the current,
+* so the unit under it keeps about nUt ln 24 plus a little (L = 8 um on the
+* NMOS side raises that to about 50 mV over Vdsat at 100 kOhm, ff_hot).
+* A fixed start-up current keeps each replica alive when Is is zero, which
+* breaks the loop between the two mirrors; it raises the replica voltage
+* at the low end, so on the NMOS side it is kept to about 12 nA, and the
+* NMOS input cascode stays saturated at 20 MOhm, ff_hot.
 XMPB   VCP  VCP  VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB   VCN  VCN  VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB   VCN  VCN  VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up currents, one 100 nA unit each from the bias lines: they pull
-* the cascode gates off the rails within a few us of the supply ramp
+* start-up currents from the bias lines: they pull the cascode gates off
+* the rails within a few us of the supply ramp
+* VCP: one 100 nA unit
 XMNS   VCP  NB   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPS   VCN  PB   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCN: eight PMOS units stacked, about 12 nA
+XMPS1  VCN  PB   PS1  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2  PS1  PB   PS2  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS3  PS2  PB   PS3  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS4  PS3  PB   PS4  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS5  PS4  PB   PS5  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS6  PS5  PB   PS6  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS7  PS6  PB   PS7  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS8  PS7  PB   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends goomho_mirror
