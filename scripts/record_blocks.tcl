@@ -1,9 +1,9 @@
 # ============================================================================
 # record_blocks.tcl    collects the block-bench figures of make blocks
 # ============================================================================
-# Usage: tclsh scripts/record_blocks.tcl CORNER...; reads the run logs that
-# make blocks copied to build/blocks.BENCH.CORNER and prints one table row a
-# figure.
+# Usage: tclsh scripts/record_blocks.tcl FOLDER BENCHES CORNER...; reads the
+# run and post logs that make blocks or make crossings copied to
+# FOLDER/BENCH.CORNER and prints one table row a figure.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -16,19 +16,29 @@ set figures_of {
             input_node_v_25n input_node_v_5u}
     chain  {delay_h_100k_ns delay_l_100k_ns delay_h_1m_ns delay_l_1m_ns
             delay_h_20m_ns delay_l_20m_ns}
+    osc    {period_us}
+    headroom {worst_margin_100k_mv worst_margin_20m_mv margin_follower_100k_mv
+            margin_snk_input_100k_mv margin_snk_input_cascode_20m_mv
+            margin_src_output_cascode_100k_mv drop_src_switch_100k_mv
+            drop_snk_switch_100k_mv}
 }
 
-if {[llength $argv] == 0} {
-    puts stderr "record_blocks: name one corner or more"
+if {[llength $argv] < 3} {
+    puts stderr "record_blocks: usage: tclsh scripts/record_blocks.tcl FOLDER BENCHES CORNER..."
     exit 2
 }
-puts "| Bench | Figure | [join $argv { | }] |"
-puts "|---|---|[string repeat ---| [llength $argv]]"
+set corners [lrange $argv 2 end]
+puts "| Bench | Figure | [join $corners { | }] |"
+puts "|---|---|[string repeat ---| [llength $corners]]"
 if {[catch {
-    foreach {bench names} $figures_of {
+    foreach bench [lindex $argv 1] {
+        if {![dict exists $figures_of $bench]} {
+            error "no figure list for bench $bench"
+        }
+        set names [dict get $figures_of $bench]
         set logs {}
-        foreach corner $argv {
-            set folder [file join build blocks.$bench.$corner]
+        foreach corner $corners {
+            set folder [file join [lindex $argv 0] $bench.$corner]
             set figures [measure::read_figures [file join $folder run.log]]
             if {[file exists [file join $folder post.log]]} {
                 set figures [dict merge $figures [measure::read_figures [file join $folder post.log]]]
