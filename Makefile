@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/goomho.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc sim blocks test signoff check clean
+.PHONY: osc sim blocks test layout signoff check clean
 
 BLOCK_BENCHES := integ comp vtoi mirror chain
 CORNERS := tt ss_cold ff_hot
@@ -38,8 +38,19 @@ blocks:
 test:
 	tclsh tests/all.tcl
 
+# goomho_core drawn by Magic from the kit's generators, in build/layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/goomho_core.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/goomho_core.tcl \
+	    > build/layout/magic.log 2>&1 </dev/null; \
+	if [ ! -s build/layout/goomho_core.gds ] || grep -q '^Error' build/layout/magic.log; then \
+	    cat build/layout/magic.log; echo "make layout: Magic failed"; exit 1; fi
+	@echo "wrote build/layout/goomho_core.gds"
+
 # every configuration, whole, then the open items
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
