@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/goomho.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc sim blocks test layout signoff check clean
+.PHONY: osc sim blocks test layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp vtoi mirror chain
 CORNERS := tt ss_cold ff_hot
@@ -48,6 +48,10 @@ layout:
 	if [ ! -s build/layout/goomho_core.gds ] || grep -q '^Error' build/layout/magic.log; then \
 	    cat build/layout/magic.log; echo "make layout: Magic failed"; exit 1; fi
 	@echo "wrote build/layout/goomho_core.gds"
+
+# picture of the drawn core, doc/goomho_core.png
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/goomho_core.gds doc/goomho_core.png
 
 # every configuration, whole, then the open items
 signoff: layout

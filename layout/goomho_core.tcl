@@ -547,10 +547,14 @@ proc draw_integrator {} {
     rect nwell -5.2 -1.6 3.0 8.7
 
     # ---- capacitors ----
+    # Each top plate is contacted by a metal4 strip of 15% of its width:
+    # Magic counts metal4 over metal3 inside a MIM as wiring capacitance
+    # (84 aF/um2), though the top plate shields it; a full metal4 plate
+    # added 92 fF (4.6%) to Cf in the extracted core.
     foreach name {CB CF1 CF2} {
-        device cap_mim_m3_1 $cap_x($name) $cap_y w 22.2 l 22.2
+        device cap_mim_m3_1 $cap_x($name) $cap_y w 22.2 l 22.2 ccov 15
     }
-    device cap_mim_m3_1 $cap_x(CC) $cap_y w 14.85 l 14.85
+    device cap_mim_m3_1 $cap_x(CC) $cap_y w 14.85 l 14.85 ccov 15
     # VG plates down to the VG line
     foreach name {CF1 CF2} {
         set x [expr {$cap_x($name) - 0.5}]
