@@ -55,9 +55,11 @@ The tests, which run the project's own measurement tests and then `signoff run` 
 
 `make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.md`.
 
+`make layout` draws goomho_core with Magic from the kit's device generators (`layout/goomho_core.tcl`) into `build/layout/goomho_core.gds`, 19,888 um2. `signoff run signoff/goomho_core.toml` checks its DRC, LVS, planted fault and the core_mirror row on the extracted core, and `make layout_png` redraws `doc/goomho_core.png`.
+
 ## Tools
 
-The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. The whole `signoff run` took 78 s of wall time on 8 cores (9 CPU minutes) in a clean clone on 2026-12-23, against the 30 minutes that CI aims at; the own tests take a few seconds.
+The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, Magic, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command; the layout picture needs the klayout module of `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. The whole `signoff run` took 78 s of wall time on 8 cores (9 CPU minutes) in a clean clone on 2026-12-23, against the 30 minutes that CI aims at; the own tests take a few seconds.
 
 ## Verification notes
 
@@ -68,6 +70,7 @@ The period, line-fit, power, loop-gain, delay and block-gain measurements are Tc
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core and top levels |
+| layout/ | the Magic Tcl script that draws goomho_core |
 | benches/ | ngspice decks, one a bench, with a shared fixture of bench sources |
 | scripts/ | Tcl measurements that the benches' post steps run |
 | signoff/ | the locked limits, the configuration and the pending list |
