@@ -115,15 +115,18 @@ proc ring_y {type w} {expr {[pad_y $type $w] + 0.51}}
 # ----------------------------------------------------------------------------
 # goomho_mirror
 # ----------------------------------------------------------------------------
-# One row of 58 PMOS fingers (W = 8, L = 2) in a guard ring: four dummies at
-# each end, then 25 drain strips, each between two fingers, each a half
-# unit of W = 16. Column k (-12..12) is drain strip 29 + 2k. Each unit holds
-# two columns at +-k, so every unit's centroid is the array's centre; the
-# half unit R is the centre column. S and N sit at +-7 and +-8, where k^2
-# is near the inputs' mean, so a quadratic gradient also nearly cancels.
-# Above each column, a cascode half (W = 4, L = 1) takes the column's drain
-# on its left strip. The NMOS row is the same at W = 2, L = 8: 18 fingers,
-# columns I O R O I at +-2, +-1, 0, each with its cascode half below it.
+# One row of 58 PMOS fingers (W = 16, L = 4) in a guard ring: four dummies
+# (one unit) at each end, then 25 drain strips, each between two fingers,
+# each a half unit of W = 32. Column k (-12..12) is drain strip 29 + 2k.
+# Each unit holds two columns at +-k, so every unit's centroid is the
+# array's centre; the half unit R is the centre column. S and N sit at +-7
+# and +-8, where k^2 is near the inputs' mean, so a quadratic gradient also
+# nearly cancels. Above each column, a cascode half (W = 4, L = 1) takes the
+# column's drain on its left strip. The NMOS row is the same at W = 4,
+# L = 16: 18 fingers, columns I O R O I at +-2, +-1, 0, each with its
+# cascode half below it. The replicas and the start-up stack stand at the
+# right: the eight series start-up PMOS are one eight-finger device whose
+# inner strips are left open.
 
 # unit of each PMOS column, from the left
 set pmos_columns {J I H G N S F E D C B A R A B C D E F S N G H I J}
@@ -135,50 +138,75 @@ set nmos_columns {I O R O I}
 set pmos_output {A ID B ID C ID D ID E ID F ID G ID H ID I ID J ID S ISRC N NREF R VCN}
 set nmos_output {I NREF O ISNK R VCP}
 
+# finger sizes of the two arrays, four fingers a unit
+array set pa {w 16 l 4 nf 58}
+array set na {w 4 l 16 nf 18}
+# x of column k (its drain strip), and the half widths of the two rings
+proc pcol {k} {global pa; expr {2 * $k * ($pa(l) + 0.29)}}
+proc ncol {k} {global na; expr {2 * $k * ($na(l) + 0.29)}}
+set hx_p [ring_x $pa(nf) $pa(l)]
+set hx_n [ring_x $na(nf) $na(l)]
+# outer edge of the outermost column's fingers, for the gate rows' ends
+set pgate_end [expr {[finger_x $pa(nf) $pa(l) 53] + 0.9}]
+set ngate_end [expr {[finger_x $na(nf) $na(l) 13] + 0.9}]
+
 # rows (y) of the mirror cell
 set y_pb   0.0     ;# PMOS finger row
-set y_pc   12.0    ;# PMOS cascode row
+set y_pc   16.0    ;# PMOS cascode row
 set y_vdd  -2.0    ;# VDD bus, metal3
 set y_xjmp -0.4    ;# PMOS drain to cascode jumper start
-set y_nb   -12.0   ;# NMOS finger row
-set y_nc   -17.0   ;# NMOS cascode row
-set y_vss  -11.55  ;# VSS bus, metal3
-set y_yjmp -12.3   ;# NMOS drain to cascode jumper start
+set y_nb   -17.0   ;# NMOS finger row
+set y_nc   -23.0   ;# NMOS cascode row
+set y_vss  -16.55  ;# VSS bus, metal3
+set y_yjmp -17.3   ;# NMOS drain to cascode jumper start
+set y_ms   -22.0   ;# VCP start-up device
+set y_nbw  -29.5   ;# NB line, metal2
+set y_top  23.0    ;# top of the ISNK side line
 # gate rows between the two arrays, metal2
-array set row_y {ID -6.0 VCN -7.0 VCP -8.0 NREF -9.0}
+array set row_y {ID -10.0 VCN -11.0 VCP -12.0 NREF -13.0}
 # tracks joining the two columns of each unit, metal3
 array set xtrack_y {A 0.2 B 1.0 C 1.8 D 2.6 E 3.4 F 4.2 S 5.0 N 5.8 G 6.6 H 7.4 I 8.2 J 9.0}
-array set ytrack_y {O -12.8 I -13.6}
+array set ytrack_y {O -17.8 I -18.6}
 # output tracks, metal3
-array set ptrack_y {ID 15.6 NREF 16.4 VCN 17.2 ISRC 18.0}
-array set ntrack_y {NREF -20.6 VCP -21.4 ISNK -22.2}
+array set ptrack_y {ID 19.6 NREF 20.4 VCN 21.2 ISRC 22.0}
+array set ntrack_y {NREF -26.6 VCP -27.4 ISNK -28.2}
+# cascode gate lines down and up to the gate rows, metal1, beside the rings
+set x_vcp1 [expr {$hx_p + 1.02}]
+set x_vcn1 [expr {$hx_n + 0.82}]
+# replicas: XMPB and the start-up stack beside the PMOS row, XMNB and XMNS
+# beside the NMOS row
+set x_mpb  [expr {$x_vcp1 + 4.5}]
+set x_mps  [expr {$x_mpb + [ring_x 1 6] + 1.0 + [ring_x 8 2]}]
+set x_pend [expr {$x_mps + [ring_x 8 2] + 0.3}]
+set x_mnb  [expr {$x_vcn1 + 0.285 + [ring_x 1 8]}]
+set x_nend [expr {$x_mnb + [ring_x 1 8] + 0.3}]
 # side lines, metal3
-set x_id   -77.0
-set x_nref -78.5
-set x_vcn  86.0
-set x_vcp  87.5
-set x_isnk 89.0
-set x_edge 92.0
-# cascode gate lines down to the gate rows, metal1
-set x_vcp1 68.0
-set x_vcn1 76.0
+set x_id   [expr {-$hx_n - 1.82}]
+set x_nref [expr {$x_id - 1.5}]
+set x_vcn  [expr {max($x_pend + 1.0, $x_nend) + 2.0}]
+set x_vcp  [expr {$x_vcn + 1.5}]
+set x_isnk [expr {$x_vcn + 3.0}]
+set x_edge [expr {$x_vcn + 6.0}]
 
 proc draw_mirror {} {
     global pmos_columns pmos_gate_row nmos_columns pmos_output nmos_output
-    global y_pb y_pc y_vdd y_xjmp y_nb y_nc y_vss y_yjmp row_y ptrack_y ntrack_y
-    global xtrack_y ytrack_y
+    global y_pb y_pc y_vdd y_xjmp y_nb y_nc y_vss y_yjmp y_ms y_nbw y_top
+    global row_y ptrack_y ntrack_y xtrack_y ytrack_y pa na
+    global hx_p hx_n pgate_end ngate_end x_mpb x_mps x_pend x_mnb x_nend
     global x_id x_nref x_vcn x_vcp x_isnk x_edge x_vcp1 x_vcn1
 
     block goomho_mirror
     # ---- PMOS array ----
-    set nf 58; set l 2; set w 8
+    set nf $pa(nf); set l $pa(l); set w $pa(w)
+    # half width of a gate contact pad
+    set gh [expr {$l / 2.0 - 0.02}]
     device pfet_01v8 0 $y_pb w $w l $l nf $nf guard 1 viagl 100 viagr 100
-    set hx [ring_x $nf $l]
+    set hx $hx_p
     set py [pad_y pfet $w]
     rect nwell [expr {-$hx - 0.265}] [expr {$y_pb - [ring_y pfet $w] - 0.265}] \
-        82.0 [expr {$y_pc + 2.8}]
+        $x_pend [expr {$y_pc + 2.8}]
     # VDD bus on every source and dummy strip, and on the ring's sides
-    wire metal3 2.0 [expr {-$hx - 0.2}] $y_vdd 82.0 $y_vdd
+    wire metal3 2.0 [expr {-$hx - 0.2}] $y_vdd [expr {$x_pend - 0.3}] $y_vdd
     for {set s 0} {$s <= $nf} {incr s} {
         if {$s <= 4 || $s >= 54 || $s % 2 == 0} {
             via12 [strip_x $nf $l $s] $y_vdd
@@ -188,8 +216,8 @@ proc draw_mirror {} {
     via12 $hx $y_vdd
     # dummy gates to VDD through their top contacts
     foreach {f0 f1 s} {0 3 2 54 57 56} {
-        wire metal1 0.23 [expr {[finger_x $nf $l $f0] - 0.98}] [expr {$y_pb + $py}] \
-            [expr {[finger_x $nf $l $f1] + 0.98}] [expr {$y_pb + $py}]
+        wire metal1 0.23 [expr {[finger_x $nf $l $f0] - $gh}] [expr {$y_pb + $py}] \
+            [expr {[finger_x $nf $l $f1] + $gh}] [expr {$y_pb + $py}]
         wire metal1 0.23 [strip_x $nf $l $s] [expr {$y_pb + $w / 2.0 - 0.1}] \
             [strip_x $nf $l $s] [expr {$y_pb + $py}]
     }
@@ -227,30 +255,39 @@ proc draw_mirror {} {
     wire metal1 0.3 $x_vcp1 [expr {$y_pc + 2.435}] $x_vcp1 [expr {$row_y(VCP) - 0.16}]
     via1 $x_vcp1 $row_y(VCP)
 
-    # ---- PMOS replicas: VCP diode and VCN start-up ----
-    # XMPB W = 1, L = 6 at x = 72.5: left strip VCP, right strip VDD
-    set xb 72.5
-    device pfet_01v8 $xb $y_vdd w 1 l 6 nf 1 guard 1
+    # ---- PMOS replicas: VCP diode and VCN start-up stack ----
+    # XMPB W = 1, L = 6: left strip VCP, right strip VDD
+    set xb $x_mpb; set lb 6
+    device pfet_01v8 $xb $y_vdd w 1 l $lb nf 1 guard 1
+    set sb [expr {($lb + 0.29) / 2.0}]
     set pyb [expr {$y_vdd + [pad_y pfet 1]}]
-    wire metal1 0.23 [expr {$xb + 2.98}] $pyb $x_vcp1 $pyb
-    wire metal1 0.23 [expr {$xb - 3.145}] [expr {$y_vdd + 0.4}] [expr {$xb - 3.145}] $pyb
-    via12 [expr {$xb + 3.145}] $y_vdd
-    # XMPS W = 2, L = 2 at x = 80: left strip VCN, right strip VDD, gate PB
-    set xs 80.0
-    device pfet_01v8 $xs $y_vdd w 2 l 2 nf 1 guard 1
-    via12 [expr {$xs + 1.145}] $y_vdd
-    via1 [expr {$xs - 1.145}] $y_vdd
-    wire metal2 0.32 [expr {$xs - 1.145}] $y_vdd [expr {$xs - 1.145}] $row_y(VCN)
+    wire metal1 0.23 [expr {$xb + $lb / 2.0 - 0.02}] $pyb $x_vcp1 $pyb
+    wire metal1 0.23 [expr {$xb - $sb}] [expr {$y_vdd + 0.4}] [expr {$xb - $sb}] $pyb
+    via12 [expr {$xb + $sb}] $y_vdd
+    # XMPS1..XMPS8 W = 2, L = 2: eight fingers in series, strip 0 VCN,
+    # strip 8 VDD, strips 1..7 PS1..PS7 left open; gates PB joined along
+    # the top contacts
+    set xs $x_mps
+    device pfet_01v8 $xs $y_vdd w 2 l 2 nf 8 guard 1
+    set xv [expr {$xs + [strip_x 8 2 8]}]
+    set xc [expr {$xs + [strip_x 8 2 0]}]
+    via12 $xv $y_vdd
+    via1 $xc $y_vdd
+    wire metal2 0.32 $xc $y_vdd $xc $row_y(VCN)
     set pys [expr {$y_vdd + [pad_y pfet 2]}]
-    via1 $xs $pys
-    wire metal2 0.3 $xs $pys $x_edge $pys
+    wire metal1 0.23 [expr {$xs + [finger_x 8 2 0] - 0.98}] $pys \
+        [expr {$xs + [finger_x 8 2 7] + 0.98}] $pys
+    set xg [expr {$xs + [finger_x 8 2 7]}]
+    via1 $xg $pys
+    wire metal2 0.3 $xg $pys $x_edge $pys
 
     # ---- NMOS array ----
-    set nf 18; set l 8; set w 2
+    set nf $na(nf); set l $na(l); set w $na(w)
+    set gh [expr {$l / 2.0 - 0.02}]
     device nfet_01v8 0 $y_nb w $w l $l nf $nf guard 1 viagl 100 viagr 100
-    set hx [ring_x $nf $l]
+    set hx $hx_n
     set py [pad_y nfet $w]
-    wire metal3 0.7 [expr {-$hx - 0.2}] $y_vss 84.0 $y_vss
+    wire metal3 0.7 [expr {-$hx - 0.2}] $y_vss [expr {$x_nend - 0.3}] $y_vss
     for {set s 0} {$s <= $nf} {incr s} {
         if {$s <= 4 || $s >= 14 || $s % 2 == 0} {
             via12 [strip_x $nf $l $s] $y_vss
@@ -259,8 +296,8 @@ proc draw_mirror {} {
     via12 [expr {-$hx}] $y_vss
     via12 $hx $y_vss
     foreach {f0 f1 s} {0 3 2 14 17 16} {
-        wire metal1 0.23 [expr {[finger_x $nf $l $f0] - 3.98}] [expr {$y_nb - $py}] \
-            [expr {[finger_x $nf $l $f1] + 3.98}] [expr {$y_nb - $py}]
+        wire metal1 0.23 [expr {[finger_x $nf $l $f0] - $gh}] [expr {$y_nb - $py}] \
+            [expr {[finger_x $nf $l $f1] + $gh}] [expr {$y_nb - $py}]
         wire metal1 0.23 [strip_x $nf $l $s] [expr {$y_nb - $w / 2.0 + 0.1}] \
             [strip_x $nf $l $s] [expr {$y_nb - $py}]
     }
@@ -298,15 +335,16 @@ proc draw_mirror {} {
     via1 $x_vcn1 $row_y(VCN)
 
     # ---- NMOS replicas: VCN diode and VCP start-up ----
-    # XMNB W = 1, L = 6 at x = 80: left strip VCN, right strip VSS
-    set xb 80.0
-    device nfet_01v8 $xb $y_vss w 1 l 6 nf 1 guard 1
+    # XMNB W = 1, L = 8: left strip VCN, right strip VSS
+    set xb $x_mnb; set lb 8
+    device nfet_01v8 $xb $y_vss w 1 l $lb nf 1 guard 1
+    set sb [expr {($lb + 0.29) / 2.0}]
     set pyb [expr {$y_vss + [pad_y nfet 1]}]
-    wire metal1 0.23 [expr {$xb - 2.98}] $pyb $x_vcn1 $pyb
-    wire metal1 0.23 [expr {$xb - 3.145}] [expr {$y_vss + 0.4}] [expr {$xb - 3.145}] $pyb
-    via12 [expr {$xb + 3.145}] $y_vss
-    # XMNS W = 1, L = 2 at x = 80, y = -16: left strip VCP, right strip VSS, gate NB
-    set xs 80.0; set ys -16.0
+    wire metal1 0.23 [expr {$xb - $lb / 2.0 + 0.02}] $pyb $x_vcn1 $pyb
+    wire metal1 0.23 [expr {$xb - $sb}] [expr {$y_vss + 0.4}] [expr {$xb - $sb}] $pyb
+    via12 [expr {$xb + $sb}] $y_vss
+    # XMNS W = 1, L = 2 under XMNB: left strip VCP, right strip VSS, gate NB
+    set xs $x_mnb; set ys $y_ms
     device nfet_01v8 $xs $ys w 1 l 2 nf 1 guard 1
     via12 [expr {$xs + 1.145}] [expr {$ys - 0.3}]
     wire metal3 0.4 [expr {$xs + 1.145}] [expr {$ys - 0.3}] [expr {$xs + 1.145}] $y_vss
@@ -315,21 +353,21 @@ proc draw_mirror {} {
     via2 $x_vcp [expr {$ys + 0.3}]
     set pys [expr {$ys - [pad_y nfet 1]}]
     via1 [expr {$xs - 0.7}] $pys
-    wire metal2 0.3 [expr {$xs - 0.7}] $pys [expr {$xs - 0.7}] -23.5
-    wire metal2 0.3 [expr {$xs - 0.7}] -23.5 $x_edge -23.5
+    wire metal2 0.3 [expr {$xs - 0.7}] $pys [expr {$xs - 0.7}] $y_nbw
+    wire metal2 0.3 [expr {$xs - 0.7}] $y_nbw $x_edge $y_nbw
 
     # ---- gate rows, tracks and side lines ----
-    wire metal2 0.4 $x_id $row_y(ID) 57.0 $row_y(ID)
-    wire metal2 0.4 [expr {$x_vcn1 - 0.2}] $row_y(VCN) $x_vcn $row_y(VCN)
-    wire metal2 0.4 -57.0 $row_y(VCP) $x_vcp $row_y(VCP)
-    wire metal2 0.4 $x_nref $row_y(NREF) 38.0 $row_y(NREF)
-    wire metal3 0.4 $x_id $ptrack_y(ID) 56.45 $ptrack_y(ID)
-    wire metal3 0.4 $x_nref $ptrack_y(NREF) 38.2 $ptrack_y(NREF)
+    wire metal2 0.4 $x_id $row_y(ID) $pgate_end $row_y(ID)
+    wire metal2 0.4 [expr {$x_mps + [strip_x 8 2 0] - 0.2}] $row_y(VCN) $x_vcn $row_y(VCN)
+    wire metal2 0.4 [expr {-$pgate_end}] $row_y(VCP) $x_vcp $row_y(VCP)
+    wire metal2 0.4 $x_nref $row_y(NREF) $ngate_end $row_y(NREF)
+    wire metal3 0.4 $x_id $ptrack_y(ID) [expr {[pcol 12] + 1.49}] $ptrack_y(ID)
+    wire metal3 0.4 $x_nref $ptrack_y(NREF) [expr {[pcol 8] + 1.49}] $ptrack_y(NREF)
     wire metal3 0.4 1.0 $ptrack_y(VCN) $x_vcn $ptrack_y(VCN)
-    wire metal3 0.4 -31.0 $ptrack_y(ISRC) 33.6 $ptrack_y(ISRC)
-    wire metal3 0.4 $x_nref $ntrack_y(NREF) 34.7 $ntrack_y(NREF)
+    wire metal3 0.4 [expr {1.09 - [pcol 7]}] $ptrack_y(ISRC) [expr {[pcol 7] + 1.49}] $ptrack_y(ISRC)
+    wire metal3 0.4 $x_nref $ntrack_y(NREF) [expr {[ncol 2] + 1.49}] $ntrack_y(NREF)
     wire metal3 0.4 1.0 $ntrack_y(VCP) $x_vcp $ntrack_y(VCP)
-    wire metal3 0.4 -15.6 $ntrack_y(ISNK) $x_isnk $ntrack_y(ISNK)
+    wire metal3 0.4 [expr {1.09 - [ncol 1]}] $ntrack_y(ISNK) $x_isnk $ntrack_y(ISNK)
     wire metal3 0.4 $x_id $row_y(ID) $x_id $ptrack_y(ID)
     via2 $x_id $row_y(ID)
     wire metal3 0.4 $x_nref $ntrack_y(NREF) $x_nref $ptrack_y(NREF)
@@ -338,13 +376,13 @@ proc draw_mirror {} {
     via2 $x_vcn $row_y(VCN)
     wire metal3 0.4 $x_vcp $ntrack_y(VCP) $x_vcp $row_y(VCP)
     via2 $x_vcp $row_y(VCP)
-    wire metal3 0.4 $x_isnk $ntrack_y(ISNK) $x_isnk 19.0
+    wire metal3 0.4 $x_isnk $ntrack_y(ISNK) $x_isnk $y_top
 
     # ---- ports ----
-    port ID metal3 $x_id 15.0
+    port ID metal3 $x_id [expr {$ptrack_y(ID) - 0.6}]
     port ISRC metal3 0.0 $ptrack_y(ISRC)
-    port ISNK metal3 $x_isnk 18.8
-    port NB metal2 [expr {$x_edge - 0.2}] -23.5
+    port ISNK metal3 $x_isnk [expr {$y_top - 0.2}]
+    port NB metal2 [expr {$x_edge - 0.2}] $y_nbw
     port PB metal2 [expr {$x_edge - 0.2}] [expr {$y_vdd + [pad_y pfet 2]}]
     port VDD metal3 0.0 $y_vdd
     port VSS metal3 0.0 $y_vss
@@ -641,11 +679,12 @@ proc draw_integrator {} {
 # the Cf plates lie furthest from the switch gates. Metal4 straps carry
 # VDD, VSS, ISRC, VG and VINT between the blocks.
 
-set steer_at {0.0 28.5}
-set integ_at {0.0 48.5}
+set steer_at {0.0 32.5}
+set integ_at {0.0 52.5}
 
 proc draw_core {} {
     global steer_at integ_at steer_top steer_bottom bank_y cap_x cap_y
+    global y_vdd y_vss y_nbw y_top ptrack_y x_id x_isnk x_edge
     block goomho_core
     box values 0 0 0 0
     getcell goomho_mirror child 0 0 parent 0 0
@@ -667,12 +706,12 @@ proc draw_core {} {
     }
 
     # ISRC: mirror track up to the steer
-    wire metal4 0.6 20.0 18.0 20.0 $st(ISRC)
-    via3 20.0 18.0
+    wire metal4 0.6 20.0 $ptrack_y(ISRC) 20.0 $st(ISRC)
+    via3 20.0 $ptrack_y(ISRC)
     via3 20.0 $st(ISRC)
     # ISNK: mirror side line up and over to the steer
-    wire metal3 0.4 89.0 19.0 89.0 $st(ISNK)
-    wire metal3 0.4 [expr {$sx + 29.5}] $st(ISNK) 89.0 $st(ISNK)
+    wire metal3 0.4 $x_isnk $y_top $x_isnk $st(ISNK)
+    wire metal3 0.4 [expr {$sx + 29.5}] $st(ISNK) $x_isnk $st(ISNK)
     # VG: both switch outputs, out to the left and up to the VG line
     set xg -10.5
     foreach net {VGP VGN} {
@@ -689,21 +728,22 @@ proc draw_core {} {
     wire metal4 0.48 $x [expr {$iy + $cap_y - 10.5}] $x $ib(VINT)
     via3 $x $ib(VINT)
     # VDD and VSS straps through all three blocks
-    wire metal4 0.6 0.0 -2.0 0.0 $ib(VDD)
-    foreach y [list -2.0 $st(VDD) $ib(VDD)] {via3 0.0 $y}
-    wire metal4 0.6 -1.5 -11.55 -1.5 $ib(VSS)
-    foreach y [list -11.55 $st(VSS) $ib(VSS)] {via3 -1.5 $y}
+    wire metal4 0.6 0.0 $y_vdd 0.0 $ib(VDD)
+    foreach y [list $y_vdd $st(VDD) $ib(VDD)] {via3 0.0 $y}
+    wire metal4 0.6 -1.5 $y_vss -1.5 $ib(VSS)
+    foreach y [list $y_vss $st(VSS) $ib(VSS)] {via3 -1.5 $y}
     # NB: mirror start-up gate round the right side to the integrator
     set yn [expr {$iy - 9.0}]
-    via2 93.5 -23.5
-    wire metal2 0.3 92.0 -23.5 93.5 -23.5
-    wire metal3 0.4 93.5 -23.5 93.5 $yn
-    wire metal3 0.4 93.5 $yn -77.5 $yn
+    set xn [expr {$x_edge + 1.5}]
+    via2 $xn $y_nbw
+    wire metal2 0.3 $x_edge $y_nbw $xn $y_nbw
+    wire metal3 0.4 $xn $y_nbw $xn $yn
+    wire metal3 0.4 $xn $yn -77.5 $yn
     wire metal3 0.4 -77.5 $yn -77.5 [expr {$iy - 6.7}]
 
     # ports, on metal of the top cell
     foreach {name layer x y} [list \
-            ID   metal3 -77.0 15.5 \
+            ID   metal3 $x_id [expr {$ptrack_y(ID) - 0.1}] \
             VG   metal3 [expr {$ix - 20.0}] $ib(VG) \
             VINT metal3 [expr {$ix + 5.0}] $ib(VINT) \
             VH   metal3 [expr {$ix + 21.855}] [expr {$iy - 7.0}] \
@@ -711,7 +751,7 @@ proc draw_core {} {
             DP   metal3 [expr {$sx - 1.8}] $sb(DP) \
             DN   metal3 [expr {$sx - 1.8}] $sb(DN) \
             NB   metal3 -77.5 $yn \
-            PB   metal2 91.8 [expr {-2.0 + 1.32}] \
+            PB   metal2 [expr {$x_edge - 0.2}] [expr {$y_vdd + [pad_y pfet 2]}] \
             VDD  metal4 0.0 10.0 \
             VSS  metal4 -1.5 10.0] {
         rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]

@@ -17,9 +17,9 @@ import klayout.lay as lay
 GENERATOR = "scripts/layout_png.py"
 TOP = "goomho_core"
 
-# picture size in pixels; the core is about 172 x 116 um
-WIDTH = 1400
-HEIGHT = 960
+# picture size in pixels; the core is about 318 x 125 um
+WIDTH = 1600
+HEIGHT = 680
 
 # layers left out: boundaries, text and the implants that hide the devices
 HIDDEN = {(235, 4), (93, 44), (94, 20), (95, 20), (64, 20), (66, 13)}

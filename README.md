@@ -55,7 +55,7 @@ The tests, which run the project's own measurement tests and then `signoff run` 
 
 `make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.md`.
 
-`make layout` draws goomho_core with Magic from the kit's device generators (`layout/goomho_core.tcl`) into `build/layout/goomho_core.gds`, 19,888 um2. `signoff run signoff/goomho_core.toml` checks its DRC, LVS, planted fault and the core_mirror row on the extracted core, and `make layout_png` redraws `doc/goomho_core.png`.
+`make layout` draws goomho_core with Magic from the kit's device generators (`layout/goomho_core.tcl`) into `build/layout/goomho_core.gds`, 39,846 um2. `signoff run signoff/goomho_core.toml` checks its DRC, LVS, planted fault and the core_mirror row on the extracted core, and `make layout_png` redraws `doc/goomho_core.png`.
 
 ## Tools
 
