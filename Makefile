@@ -15,15 +15,15 @@ CROSSINGS := ss_cold_198 ff_hot_162 ss_rc_low ff_rc_high
 CROSS_BENCHES := osc integ comp vtoi mirror headroom
 
 # whole circuit at 1 MOhm at the typical corner, period against 16 Cf R
-osc:
+osc: layout
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner: make sim BENCH=linearity CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches that no row holds, recorded for the design review
-blocks:
+blocks: layout
 	@rm -rf build/blocks; mkdir -p build/blocks
 	@for bench in $(BLOCK_BENCHES); do \
 	    for corner in $(CORNERS); do \
@@ -39,7 +39,7 @@ blocks:
 	@cat doc/block_figures.md
 
 # each block's shortest bench once at the crossings of the ranges
-crossings:
+crossings: layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@cp scripts/crossings.toml.in build/crossings.toml
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
@@ -55,7 +55,7 @@ crossings:
 	@cat doc/crossings.md
 
 # every whole-circuit bench at tt with its step limits halved, recorded
-halfstep:
+halfstep: layout
 	@mkdir -p build/halfstep
 	@echo $(WHOLE_BENCHES) | tr ' ' '\n' | xargs -P 4 -I{} sh -c \
 	    'tclsh scripts/halfstep.tcl {} > build/halfstep/{}.log 2>&1 || { cat build/halfstep/{}.log; exit 1; }'

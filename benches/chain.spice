@@ -46,14 +46,14 @@ XL      VSUP SENSEL QL QNL goomho_fixture
 * lag is measured apart on the integrator bench.
 .control
 set num_threads=1
-save v(xh.xdut.vint) v(xh.xdut.xcore.xsteer.gp) v(xl.xdut.vint) v(xl.xdut.xcore.xsteer.gp)
+save v(xh.xdut.vint) v(xh.xdut.xcore.xsteer_gp) v(xl.xdut.vint) v(xl.xdut.xcore.xsteer_gp)
 foreach r 1e5 1e6 2e7
   let tstop = 0.1 / (0.4 / (8 * 2e-12 * $r)) + 1e-6
   alter rsenh = $r
   alter rsenl = $r
   let tmax = 2e-9 * stepscale
   tran $&tmax $&tstop 0 $&tmax
-  wrdata chain_$r v(xh.xdut.vint) v(xh.xdut.xcore.xsteer.gp) v(xl.xdut.vint) v(xl.xdut.xcore.xsteer.gp)
+  wrdata chain_$r v(xh.xdut.vint) v(xh.xdut.xcore.xsteer_gp) v(xl.xdut.vint) v(xl.xdut.xcore.xsteer_gp)
 end
 .endc
 .end

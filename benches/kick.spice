@@ -34,7 +34,8 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * Control
 * ---------------------------------------------------------------------------
 * The drain currents of both switches into VG give the charge that each
-* edge adds beyond the steered current; device probes need the schematic.
+* edge adds beyond the steered current. The device probes need the
+* schematic core: signoff sim ... kick --schematic.
 .control
 set num_threads=1
 save v(q) v(xfix.xdut.vg) v(xfix.xdut.vint) @m.xfix.xdut.xcore.xsteer.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfix.xdut.xcore.xsteer.xmns.msky130_fd_pr__nfet_01v8[id]
