@@ -114,3 +114,97 @@ poly resistors in the load sources (the pair left saturation at ss_cold),
 and resistor loads with a differential second stage (estimated sigma
 1.2 mV, 70 ns and 2.7 uA a comparator). The first cut keeps the original
 comparator; the resistor-load design is the starting point of the next attempt.
+
+14. Idle mirror outputs dumped their charge into VG
+---------------------------------------------------
+Each idle output and the unit under its cascode fell to a rail while its
+switch was open, and the charge came back through VG when the switch
+closed. On the kick bench at 100 kOhm, tt, on the schematic, VG jumped by
++173 and -169 mV at the two edges and each edge carried 30 fC (source) and
+55 fC (sink) beyond the steered current; the whole circuit read a gain of
+-4.6 % (linearity bench, tt). Each output now has a second switch that
+steers its idle current into VINT, which stays within 0.2 V of VG, so both
+units stay saturated. The same bench reads +22 and -27 mV, 0.26 and
+2.1 fC, and the gain at tt is within 1 % of the law.
+
+15. Periods that moved with the time step
+-----------------------------------------
+With the default truncation tolerance, the period at 1 MOhm (osc bench,
+tt) read 32.06, 32.05, 32.09 and 32.10 us at step limits of T/500 to
+T/4000, so halving the step moved it by up to 0.1 %. The period is set by
+charge integrated on Cf, and the truncation error at the switch edges
+was controlled too loosely. trtol = 1 in every simulation brings the same
+runs to 32.120 us within 0.001 % from T/250 to T/1000, at about 1.7 times
+the run time. The period measurement also drops Q pulses shorter than
+200 ns.
+
+16. Mismatch row blind to the whole circuit
+-------------------------------------------
+The first mismatch bench combined static block figures, whose mean at tt
+was +0.1 % while the whole circuit read -4.6 %. The bench now runs the
+whole circuit at 100 kOhm, 1 MOhm and 20 MOhm with each sample's
+mismatch and reads the same line-fit gain as the row gain. Its first run
+(ff_hot, schematic, first-cut comparator) spread from -18.1 to -5.7 %
+with a sigma of 3.1 %.
+
+17. Mirror ratio spread from weak-inversion units
+-------------------------------------------------
+Units of 64 um^2 gave a ratio sigma of 2.2 % (source) and 3.1 % (sink) at
+25 nA (mirror bench, tt, 40 samples), because a unit in weak inversion
+turns its threshold offset into current at 1/(n Ut). Units of 256 um^2 at
+the same W/L (PMOS W = 64, L = 4; NMOS W = 16, L = 16) bring this to 1.1 %
+and 1.5 %, and to 0.7 % and 1.1 % at 5 uA.
+
+18. NMOS input cascode in triode at 20 MOhm
+-------------------------------------------
+At ff_hot and 20 MOhm the NMOS input cascode had Vds 20 mV below Vdsat
+(headroom bench, schematic). The fixed 100 nA start-up current into the
+NMOS replica dominated its 1.25 nA share of Is, so VCN stayed high while
+the unit's Vgs fell. The start-up current on that side is now about
+12 nA (eight PB units in series) and the replica diode is L = 8 um. The
+worst margins are now 38 mV on that cascode and 52 mV on the unit below it
+at 100 kOhm, both at ff_hot; the start-up row still reads at most 0.17 %.
+A 25 nA current alone left the unit below 39 mV at 100 kOhm.
+
+19. Cascode nodes split in the first layout
+-------------------------------------------
+Each drawn column of a mirror unit took its drain only to its own cascode
+half, so a unit's two stacks were not in parallel and LVS found 52 PMOS
+against 28. A metal3 track now joins the two columns of each unit.
+
+20. Paint landed inside a MIM cell
+----------------------------------
+After getcell, Magic named the selected MIM cell as the current one, and
+later paint went into it. The layout script keeps the block's name itself
+and clears the selection.
+
+21. Resistor implant lost before the GDS was written
+----------------------------------------------------
+Magic's DRC run before the GDS write dropped the resistor implant, so the
+divider extracted as generic poly. The GDS is now written before any DRC.
+
+22. MIM spacing in the first layout
+-----------------------------------
+A neighbouring bottom plate and a metal3 bridge lay within 1.34 um of a
+MIM top plate. The capacitors now sit at a 25.3 um pitch and the two Cf
+bottom plates are joined by a metal4 strap over the top.
+
+23. Extraction counted the MIM top plate as wiring
+--------------------------------------------------
+Magic counts metal4 over metal3 inside a MIM as wiring capacitance,
+although the top plate shields it. Full metal4 plates added 92 fF between
+VG and VINT, 4.6 % of Cf. Each top plate is now contacted by a strip 15 %
+of its width, which leaves 20.4 fF from VG to VINT in the extraction;
+most of that is the same over-count.
+
+24. Small metal1 pads on the driver gates
+-----------------------------------------
+The unused top gate contacts of the L = 0.15 um drivers were below the
+minimum metal1 area. They are grown in place.
+
+25. Drawn core out of step with the resized mirror
+--------------------------------------------------
+After the mirror units grew (entry 17), the drawn core failed LVS (37
+PMOS against 44). The mirror rows were redrawn with fingers of the new
+size and the eight-finger start-up stack, and every offset that depended
+on W or L is now worked out from the finger sizes.
