@@ -50,7 +50,7 @@ RDC     VINT   VG     100G
 XCH     VINT VH R NB PB VDD 0 goomho_comparator
 XCL     VL VINT S NB PB VDD 0 goomho_comparator
 XLAT    S R Q QN VDD 0 goomho_latch
-XSTEER  ISRC ISNK VG VG 0 VDD VDD 0 goomho_steer
+XSTEER  ISRC ISNK VG VG VINT 0 VDD VDD 0 goomho_steer
 XMC     IDC ISRC ISNK NB PB VDD 0 goomho_mirror
 IDC     IDC    0      5u
 VPC     VCF    VINT   dc 0 ac 1

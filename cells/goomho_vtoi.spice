@@ -88,4 +88,22 @@ XMJD  j    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 p
 XMJO  p    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMJP  p    p    VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJQ  n1   p    VDD  VDD sky130_fd_pr__pfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* current limit
+* past about 12 uA of Is the excess of a copy over a fixed sink, mirrored
+* eightfold, takes the 300 nA load of g away from the follower; with SENSE
+* shorted Is clamps at 16 uA (tt), 14 (ss_cold), 19 (ff_hot) instead of
+* 0.45 to 1 mA. The clamp is three times the 5 uA of 100 kOhm because the
+* bias lines spread about 15 % (one sigma). In range lim stays below 20 mV.
+* copy: a PMOS unit lengthened to L = 3 um, Is/120, no cascode needed
+XMLC  lim  ID   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* threshold sink, one NMOS unit
+XMLT  lim  NB   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* excess diode and eightfold steal: clamp 1.4 times the threshold; short L
+* keeps lim light, so the g node sets the limit loop alone
+XMLD  lim  lim  VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLS  g    lim  VSS  VSS sky130_fd_pr__nfet_01v8     W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* limit-loop capacitor, one 30 um unit, 1.8 pF on g: with SENSE shorted
+* n1 is held only by the first-stage tail and Cc floats with it; 70 to 78
+* degrees at 1.4 MHz across corners, 2 degrees off the V-to-I margins
+XCG   g    VSS  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends goomho_vtoi

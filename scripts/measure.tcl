@@ -374,3 +374,103 @@ proc measure::phase_margin {loop_gain} {
     }
     error "measure: loop gain never falls through unity"
 }
+
+# ----------------------------------------------------------------------------
+# Sensor faults
+# ----------------------------------------------------------------------------
+
+# Edges of a column through level, as a time-ordered list of {time rise|fall},
+# after every pulse narrower than min_width is taken out with both its edges.
+# A one-step glitch of the time step thus never reads as a period.
+proc measure::clean_edges {rows level min_width {start 0.0} {column 1}} {
+    if {![finite $min_width] || $min_width <= 0} {
+        error "measure: pulse width $min_width is not positive"
+    }
+    set edges {}
+    foreach time [crossings $rows $level rise $start $column] {
+        lappend edges [list $time rise]
+    }
+    foreach time [crossings $rows $level fall $start $column] {
+        lappend edges [list $time fall]
+    }
+    set edges [lsort -real -index 0 $edges]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+            set gap [expr {[lindex $edges $k+1 0] - [lindex $edges $k 0]}]
+            if {$gap < $min_width} {
+                set edges [lreplace $edges $k $k+1]
+                set changed 1
+                break
+            }
+        }
+    }
+    return $edges
+}
+
+# Rising edges that remain once pulses narrower than min_width are removed.
+proc measure::clean_rises {rows level min_width {start 0.0} {column 1}} {
+    set times {}
+    foreach edge [clean_edges $rows $level $min_width $start $column] {
+        if {[lindex $edge 1] eq "rise"} {
+            lappend times [lindex $edge 0]
+        }
+    }
+    return $times
+}
+
+# Last whole period between clean rising edges.
+proc measure::clean_last_period {rows level min_width {start 0.0} {column 1}} {
+    set rises [clean_rises $rows $level $min_width $start $column]
+    if {[llength $rises] < 2} {
+        error "measure: fewer than two rising edges, no period"
+    }
+    return [expr {[lindex $rises end] - [lindex $rises end-1]}]
+}
+
+# Largest of a list of periods against a reference period, in percent.
+proc measure::worst_ratio_pct {periods reference} {
+    if {![finite $reference] || $reference <= 0} {
+        error "measure: reference period $reference is not positive"
+    }
+    if {[llength $periods] < 1} {
+        error "measure: no period to compare"
+    }
+    set worst {}
+    foreach period $periods {
+        if {![finite $period] || $period <= 0} {
+            error "measure: period $period is not positive"
+        }
+        set ratio [expr {100.0 * $period / $reference}]
+        if {$worst eq "" || $ratio > $worst} {
+            set worst $ratio
+        }
+    }
+    return $worst
+}
+
+# Number of steps along a list of periods, taken in order of falling
+# resistance, where the period rises by more than tolerance_pct percent of
+# the one before it. A period that falls or holds within the tolerance, as
+# at a current clamp, does not count.
+proc measure::period_rises {periods tolerance_pct} {
+    if {![finite $tolerance_pct] || $tolerance_pct < 0} {
+        error "measure: tolerance $tolerance_pct is not a percentage"
+    }
+    if {[llength $periods] < 2} {
+        error "measure: rises need two periods or more"
+    }
+    foreach period $periods {
+        if {![finite $period] || $period <= 0} {
+            error "measure: period $period is not positive"
+        }
+    }
+    set count 0
+    foreach before [lrange $periods 0 end-1] after [lrange $periods 1 end] {
+        if {$after > $before * (1.0 + $tolerance_pct / 100.0)} {
+            incr count
+        }
+    }
+    return $count
+}

@@ -142,6 +142,77 @@ proc post_leak {} {
     say integrator_pa $total
 }
 
+# Sensor faults: a pulse narrower than this is a glitch, not a Q edge; a
+# period that rises by no more than the tolerance as R falls is a clamp
+set sensor_min_pulse_s 50e-9
+set sensor_clamp_pct 1.0
+
+proc sensor_tag {resistance} {
+    if {$resistance <= 10} {
+        return short
+    }
+    if {$resistance < 1e3} {
+        return [format %.0fr $resistance]
+    }
+    return [format %.0fk [expr {$resistance / 1e3}]]
+}
+
+proc post_sensor {} {
+    global q_level sensor_min_pulse_s sensor_clamp_pct
+    set figures [log_figures]
+    set resistances {}
+    set periods {}
+    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
+        set rows [measure::read_table [run_file sensor_$k] 4]
+        set resistance [dict get $figures rsense$k]
+        set period [measure::clean_last_period $rows $q_level $sensor_min_pulse_s]
+        if {[llength $resistances] > 0 && $resistance >= [lindex $resistances end]} {
+            error "post: resistances must fall from run to run"
+        }
+        lappend resistances $resistance
+        lappend periods $period
+        say period_[sensor_tag $resistance]_us [expr {$period * 1e6}]
+    }
+    if {[llength $resistances] < 3} {
+        error "post: the sensor bench needs a reference and two lower resistances"
+    }
+    if {[lindex $resistances 0] != 1e5} {
+        error "post: the first run must be the 100 kOhm reference"
+    }
+    if {[lindex $resistances end] > 10} {
+        error "post: the last run must short SENSE"
+    }
+    set low {}
+    foreach resistance $resistances period $periods {
+        if {$resistance <= 50e3} {
+            lappend low $period
+        }
+    }
+    say ratio_pct [measure::worst_ratio_pct $low [lindex $periods 0]]
+    say rises [measure::period_rises $periods $sensor_clamp_pct] %d
+    # supply current over the last two whole periods with SENSE shorted
+    set rises [measure::clean_rises $rows $q_level $sensor_min_pulse_s]
+    if {[llength $rises] < 3} {
+        error "post: fewer than two whole periods with SENSE shorted"
+    }
+    set supply [measure::mean_between $rows [lindex $rises end-2] [lindex $rises end] 3]
+    say short_supply_ua [expr {-1e6 * $supply}]
+}
+
+proc post_sensor_open {} {
+    global q_level sensor_min_pulse_s
+    set figures [log_figures]
+    set settle [measure::figure $figures settle_s]
+    set rows [measure::read_table [run_file sensor_open.txt] 4]
+    set end [lindex $rows end 0]
+    if {$end <= $settle} {
+        error "post: the open-sensor run ends before it settles"
+    }
+    set edges [measure::clean_edges $rows $q_level $sensor_min_pulse_s $settle]
+    say edges [llength $edges] %d
+    say supply_ua [expr {-1e6 * [measure::mean_between $rows $settle $end 3]}]
+}
+
 # ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------
