@@ -11,9 +11,10 @@ XMTA1 ta1  PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=
 XMTA2 ta2  PB   ta1  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA3 ta3  PB   ta2  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA4 sa   PB   ta3  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt for headroom at 0.5 V input, 1.62 V; L = 8 um for first-stage gain
-XMA1  n0   FB   sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt for headroom at 0.5 V input, 1.62 V; 128 um^2 for a 1.2 mV offset
+* sigma, L = 16 um for first-stage gain
+XMA1  n0   FB   sa   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tracking input pair
 * tail copies about Is/13 from the mirror input on ID, so the crossover
@@ -22,13 +23,14 @@ XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=
 * unlimited tail would pin n1 at VSS
 XMTL  tb   PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB  sb   ID   tb   VDD sky130_fd_pr__pfet_01v8     W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XMB1  n0   FB   sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2  n1   VREF sb   VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1  n0   FB   sb   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB2  n1   VREF sb   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first-stage mirror load
-* L = 8 um for first-stage gain: n1 moves 0.1 V between 20 MOhm and 100 kOhm
-XMN1  n0   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2  n1   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 64 um^2 for matching, L = 16 um for first-stage gain: n1 moves about
+* 0.1 V between 20 MOhm and 100 kOhm
+XMN1  n0   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2  n1   n0   VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
 * gain device: n1 sits midway between the mirror levels at 20 MOhm and 100 kOhm
@@ -69,15 +71,17 @@ XMKD  k    k    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 p
 XMKO  n1   k    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * falling slew boost
-* mirror image of the rising boost, FB side three times the VREF side, so
-* it acts once FB is n Ut ln 3, about 40 mV, high; the excess, mirrored
+* mirror image of the rising boost, FB side eight times the VREF side, so
+* at balance the VREF side carries a ninth of its tail, a fifth of the sink,
+* and mismatch of the bias lines cannot turn it on; it acts once FB is
+* about 70 mV high; the excess, mirrored
 * eightfold, pushes n1 up and XMCS pulls g down at up to 80 mV/us. The
 * mirror input starts late and SENSE jumps above VREF with g high; without
 * this g falls only at the first-stage current over Cc.
 XMJ1  sj1  PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJ2  sj   PB   sj1  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJR  j    VREF sj   VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMJF  VSS  FB   sj   VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMJF  VSS  FB   sj   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * threshold sink, four NMOS units stacked
 XMJT1 j    NB   jt1  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJT2 jt1  NB   jt2  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

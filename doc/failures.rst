@@ -208,3 +208,46 @@ After the mirror units grew (entry 17), the drawn core failed LVS (37
 PMOS against 44). The mirror rows were redrawn with fingers of the new
 size and the eight-finger start-up stack, and every offset that depended
 on W or L is now worked out from the finger sizes.
+
+26. Short-circuit current of the V-to-I buffer
+----------------------------------------------
+With SENSE shorted the OTA drove the follower gate to the rail, and the
+supply current reached 0.48 to 1.03 mA (sensor bench, three corners,
+schematic); below about 30 kOhm the period also folded back toward that
+of an in-range sensor. A current limit now copies the current on ID
+against a fixed NMOS unit and, past about 16 uA, steals the 300 nA
+pull-up of the follower gate.
+
+27. Current limit injected into the first stage
+-----------------------------------------------
+A first limit that pulled on the first-stage output n1 made Is oscillate
+between 1 and 14 uA with SENSE shorted (block bench, tt). Above the Miller
+zero the nulling resistor left a loop gain far above one, and the tracking
+tail closed a positive loop. The limit now acts on the follower gate g,
+with 1.8 pF on g to set its speed.
+
+28. Spread of the current-limit threshold
+-----------------------------------------
+With a W = 2 um, L = 2 um copy the clamp spanned 6.1 to 13.5 uA over
+20 samples at tt, too near the 5 uA of 100 kOhm. Each bias line spreads
+about 15 %, so larger devices do not help; an L = 3 um copy puts the
+clamp near 16 uA.
+
+29. Current limit at the Miller node
+------------------------------------
+Stealing at the Miller node with 0.3 pF on the limit node had 80 degrees
+of small-signal margin, but powering up into a short locked into a 6 us
+cycle, longer than the 100 kOhm period. n1 is held only by about 225 nA
+against the 300 nA load of g. Stealing at g fixed it.
+
+30. Falling slew boost on in steady state
+-----------------------------------------
+One of 40 mismatch samples at tt (vtoi bench, schematic) left SENSE
+16 mV below VREF. The falling slew boost carried a third of its tail on
+the VREF side at balance, only half the current of its threshold sink, so
+a spread of the bias lines turned it on for good. Its FB side is now
+eight times the VREF side, and the input pairs and the first-stage load
+have four times the area. The same 40 samples read a sigma of 1.2 mV
+and at most 3.4 mV from VREF, against 3.4 mV and 16 mV before; the
+20 MOhm phase margin at ff_hot fell from 67 to 64 degrees and the
+start-up row at ss_cold reads 0.31 %.

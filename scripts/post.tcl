@@ -214,7 +214,7 @@ proc post_vtoi {} {
     set rows [measure::read_table [run_file vtoi_tran] 6]
     say current_ua [expr {1e6 * [measure::mean_between $rows 100e-6 200e-6 1]}]
     say slew_v_per_us [expr {1e-6 * [measure::step_slew $rows 3 59e-6 199e-6 60e-6]}]
-    say settle_us [expr {1e6 * [measure::settle_time $rows 5 0.5 0.5e-3]}]
+    say settle_us [expr {1e6 * [measure::settle_time $rows 5 [lindex $rows end 5] 0.5e-3]}]
 }
 
 proc post_integ {} {
