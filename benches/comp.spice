@@ -77,69 +77,7 @@ CDRV2  drv2     0        5f
 set num_threads=1
 save v(vint) v(r) v(s) v(q) v(qn) v(vdd_dut) i(VDD)
 tran 0.5n 87.6u 0 1n
-
-* switching level
-meas tran vsup avg v(vdd_dut) from=5.2u to=6u
-let vhalf = vsup/2
-
-* loop delay, VINT crossing to QN (rising at VH, falling at VL)
-meas tran dh1 trig v(vint) val=1.1 rise=1 td=3u    targ v(qn) val=$&vhalf rise=1 td=3u
-meas tran dl1 trig v(vint) val=0.7 fall=1 td=6u    targ v(qn) val=$&vhalf fall=1 td=6u
-meas tran dh2 trig v(vint) val=1.1 rise=1 td=9u    targ v(qn) val=$&vhalf rise=1 td=9u
-meas tran dl2 trig v(vint) val=0.7 fall=1 td=13.44u targ v(qn) val=$&vhalf fall=1 td=13.44u
-meas tran dh3 trig v(vint) val=1.1 rise=1 td=17.88u targ v(qn) val=$&vhalf rise=1 td=17.88u
-meas tran dl3 trig v(vint) val=0.7 fall=1 td=52.72u targ v(qn) val=$&vhalf fall=1 td=52.72u
-
-* trip points at the slowest slope, from the comparator outputs
-meas tran th find v(vint) when v(r)=$&vhalf rise=1 td=17.88u
-meas tran tl find v(vint) when v(s)=$&vhalf rise=1 td=52.72u
-
-* idle current of both comparators and the latch, in both latch states
-meas tran ihigh avg i(VDD) from=5.2u to=6u
-meas tran ilow  avg i(VDD) from=8.2u to=9u
-
-* QN edges after the first set, six when nothing chatters
-let qnhigh = v(qn) gt vhalf
-let after  = time gt 3u
-let npts   = length(qnhigh) - 1
-let qnnow  = qnhigh[1,$&npts]
-let qnprev = qnhigh[0,$&npts - 1]
-let qnmask = after[1,$&npts]
-let qnstep = abs(qnnow - qnprev)*qnmask
-let qn_edges = mean(qnstep)*length(qnstep)
-
-* latch output levels in both states
-meas tran q_reset  find v(q)  at=5.9u
-meas tran qn_reset find v(qn) at=5.9u
-meas tran q_set    find v(q)  at=8.9u
-meas tran qn_set   find v(qn) at=8.9u
-let split_reset = qn_reset - q_reset
-let split_set   = q_set - qn_set
-let latch_split_v = split_reset
-if split_set lt split_reset
-  let latch_split_v = split_set
-end
-
-let delay_h_100k_ns = dh1*1e9
-let delay_h_1m_ns   = dh2*1e9
-let delay_h_20m_ns  = dh3*1e9
-let delay_l_100k_ns = dl1*1e9
-let delay_l_1m_ns   = dl2*1e9
-let delay_l_20m_ns  = dl3*1e9
-let trip_h_mv       = (th - 1.1)*1e3
-let trip_l_mv       = (tl - 0.7)*1e3
-let current_ua      = -(ihigh + ilow)/2*1e6
-echo "delay_h_100k_ns = $&delay_h_100k_ns"
-echo "delay_h_1m_ns = $&delay_h_1m_ns"
-echo "delay_h_20m_ns = $&delay_h_20m_ns"
-echo "delay_l_100k_ns = $&delay_l_100k_ns"
-echo "delay_l_1m_ns = $&delay_l_1m_ns"
-echo "delay_l_20m_ns = $&delay_l_20m_ns"
-echo "trip_h_mv = $&trip_h_mv"
-echo "trip_l_mv = $&trip_l_mv"
-echo "current_ua = $&current_ua"
-echo "qn_edges = $&qn_edges"
-echo "latch_split_v = $&latch_split_v"
+wrdata comp_tran v(vint) v(r) v(s) v(q) v(qn) v(vdd_dut) i(VDD)
 .endc
 
 .end

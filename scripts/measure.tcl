@@ -798,3 +798,23 @@ proc measure::period_rises {periods tolerance_pct} {
     }
     return $count
 }
+
+# Delay from the first crossing of one column to the first crossing of
+# another, both at or after start; negative where the second comes first.
+proc measure::edge_delay {rows column_in level_in edge_in column_out level_out edge_out start} {
+    set time_in [lindex [crossings $rows $level_in $edge_in $start $column_in] 0]
+    set time_out [lindex [crossings $rows $level_out $edge_out $start $column_out] 0]
+    if {$time_in eq ""} {
+        error "measure: column $column_in never crosses $level_in ($edge_in) after $start"
+    }
+    if {$time_out eq ""} {
+        error "measure: column $column_out never crosses $level_out ($edge_out) after $start"
+    }
+    return [expr {$time_out - $time_in}]
+}
+
+# Number of crossings of level, either way, at or after start.
+proc measure::edge_count {rows level {start 0.0} {column 1}} {
+    return [expr {[llength [crossings $rows $level rise $start $column]]
+                  + [llength [crossings $rows $level fall $start $column]]}]
+}

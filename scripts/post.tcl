@@ -355,6 +355,36 @@ proc post_sensor_open {} {
     say supply_ua [expr {-1e6 * [measure::mean_between $rows $settle $end 3]}]
 }
 
+proc post_comp {} {
+    # columns: VINT 1, R 3, S 5, Q 7, QN 9, VDD 11, I(VDD) 13
+    set rows [measure::read_table [run_file comp_tran] 14]
+    set half [expr {[measure::mean_between $rows 5.2e-6 6e-6 11] / 2.0}]
+
+    # loop delay from VINT through a threshold to QN at mid-supply, at the
+    # slopes of 100 kOhm, 1 MOhm and 20 MOhm (ramps start after these times)
+    foreach tag {100k 1m 20m} start_h {3e-6 9e-6 17.88e-6} start_l {6e-6 13.44e-6 52.72e-6} {
+        say delay_h_${tag}_ns [expr {1e9 * [measure::edge_delay $rows 1 1.1 rise 9 $half rise $start_h]}]
+        say delay_l_${tag}_ns [expr {1e9 * [measure::edge_delay $rows 1 0.7 fall 9 $half fall $start_l]}]
+    }
+
+    # trip points at the slowest slope, from the comparator outputs
+    say trip_h_mv [expr {1e3 * ([measure::value_at_edge $rows 1 $half 3 rise 17.88e-6] - 1.1)}]
+    say trip_l_mv [expr {1e3 * ([measure::value_at_edge $rows 1 $half 5 rise 52.72e-6] - 0.7)}]
+
+    # both comparators and the latch, averaged over the two latch states
+    set high [measure::mean_between $rows 5.2e-6 6e-6 13]
+    set low [measure::mean_between $rows 8.2e-6 9e-6 13]
+    say current_ua [expr {-1e6 * ($high + $low) / 2.0}]
+
+    # QN edges after the first set, six when nothing chatters
+    say qn_edges [measure::edge_count $rows $half 3e-6 9] %d
+
+    # latch output split in both states
+    set reset [expr {[measure::value_at $rows 5.9e-6 9] - [measure::value_at $rows 5.9e-6 7]}]
+    set set [expr {[measure::value_at $rows 8.9e-6 7] - [measure::value_at $rows 8.9e-6 9]}]
+    say latch_split_v [expr {min($reset, $set)}]
+}
+
 # ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------

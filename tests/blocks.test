@@ -138,4 +138,33 @@ test margin-garbled {a word fails} -body {
     measure::saturation_margin 0.3 x
 } -returnCodes error -match glob -result {*not a number*}
 
+# column 1 ramps up through 1.1 V at 2 us; column 2 rises at 2.03 us and
+# falls at 5 us
+proc tripped {} {
+    set rows {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set ramp [expr {1.0 + 0.05e6 * $t}]
+        set out [expr {$t >= 2.03e-6 && $t < 5e-6 ? 1.8 : 0.0}]
+        lappend rows [list $t $ramp $out]
+    }
+    return $rows
+}
+
+test delay-edge-known {30 ns from the ramp to the output} -body {
+    near [measure::edge_delay [tripped] 1 1.1 rise 2 0.9 rise 0] 30e-9 6e-9
+} -result 1
+
+test delay-edge-swapped {the falling output edge is 3 us later} -body {
+    near [measure::edge_delay [tripped] 1 1.1 rise 2 0.9 fall 0] 3.0e-6 6e-9
+} -result 1
+
+test delay-edge-missing {an output that never falls after start fails} -body {
+    measure::edge_delay [tripped] 1 1.1 rise 2 0.9 fall 6e-6
+} -returnCodes error -match glob -result {*never crosses*}
+
+test edges-count {one pulse has two edges, none after it} -body {
+    list [measure::edge_count [tripped] 0.9 0 2] [measure::edge_count [tripped] 0.9 6e-6 2]
+} -result {2 0}
+
 cleanupTests
