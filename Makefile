@@ -71,6 +71,8 @@ test:
 	tclsh tests/all.tcl
 
 # goomho_core drawn by Magic from the kit's generators, in build/layout/
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/layout
