@@ -251,3 +251,44 @@ have four times the area. The same 40 samples read a sigma of 1.2 mV
 and at most 3.4 mV from VREF, against 3.4 mV and 16 mV before; the
 20 MOhm phase margin at ff_hot fell from 67 to 64 degrees and the
 start-up row at ss_cold reads 0.31 %.
+
+31. Comparator trip spread
+--------------------------
+The first-cut comparator spread its trip point by about 10 to 12 mV (one
+sigma) in the whole circuit (mismatch bench, ff_hot), mostly from its
+small pfet_01v8_lvt load and from a second stage whose offset the gain of
+15 of the clamped first stage hardly divided. The comparator now has a
+large weak-inversion input pair, strong-inversion loads with long L,
+poly-resistor differential loads, and two more gain stages; its trip
+sigma is 1.6 to 2.0 mV on the trip bench (40 samples, every corner).
+
+32. Comparator attempts that were too slow or offset
+----------------------------------------------------
+On a single-comparator ramp bench at tt, several steps toward entry 31
+failed. A resistor-tapped first stage with a mirror-loaded second stage
+took 61 ns at 0.25 V/us and 128 ns at 25 mV/us, because the first-stage
+gain of 5 left the second stage needing about 70 mV; a lighter second
+stage and a third stage that switches at the mirror level fixed it. That
+first stage in front of the old stages took 33 to 40 ns within the
+current budget and was dropped. A W = 0.42 um, L = 0.5 um second-stage
+pair gave 4.0 to 4.5 mV of sigma, since the kit's mismatch grows for
+narrow short devices; the pair is W = L = 1 um. An input pair of
+W = 8 um, L = 5 um delayed the stage by 4 to 5 ns through its drain
+share of the gate charge; it is W = 12 um, L = 2 um. A wide lvt mirror
+put the mirror node 0.18 V below VDD at ff_hot with 2 to 3 mV of
+systematic offset; its W/L is now 1. A third stage sized as a true copy
+of the mirror took 35 to 41 ns from its gate load; it is minimum width
+with L = 0.75 um. A resistor across the second-stage output (-2.7 to
+-5 mV of offset) and positive feedback from the third stage (1.5 mV of
+hysteresis) were dropped, and a cascode on the second-stage pair changed
+nothing.
+
+33. Larger slope-dependent delay of the new comparator
+------------------------------------------------------
+With the offset taken out, the new comparator's delay is 28, 45 and
+85 ns at the slopes of 100 kOhm, 1 MOhm and 20 MOhm (ramp bench, tt),
+against 22.5, 31 and 33 ns before, from the time constants of its second
+and third stages at slow ramps. Linearity of the whole circuit with the
+extracted core reads 0.46 % at tt (linearity bench), against 0.31 % with
+the first-cut comparator: within the 2 % row, so it was kept for its
+matching.
