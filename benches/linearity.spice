@@ -34,8 +34,9 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * Control
 * ---------------------------------------------------------------------------
 * Each run lasts 2.4 periods of the law, enough for one whole settled period
-* after the first set; the step limit follows the period, so every run costs
-* about the same number of steps.
+* after the first set. The step limit follows the period up to 256 ns: a
+* comparator that approaches its threshold at the 20 MOhm slope needs that
+* step, or halving it moves the period by 0.35 %.
 .control
 set num_threads=1
 save v(q)
@@ -43,7 +44,11 @@ let k = 0
 foreach r 1e5 3e5 1e6 3e6 1e7 2e7
   let k = k + 1
   let tstop = 2.4 * 32e-12 * $r
-  let tmax = 32e-12 * $r / 500 * stepscale
+  let tmax = 32e-12 * $r / 500
+  if tmax > 256e-9
+    let tmax = 256e-9
+  end
+  let tmax = tmax * stepscale
   alter rsensor = $r
   tran $&tmax $&tstop 0 $&tmax
   wrdata lin_$&k v(q)

@@ -49,7 +49,8 @@ IAC     0      CG     dc 0 ac 1
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
-* Three resistances span the range; the 20 MOhm run also keeps VINT and
+* The step limit follows the period up to 256 ns, as on the linearity
+* bench. Three resistances span the range; the 20 MOhm run also keeps VINT and
 * SENSE, which give the block figures of this very sample: V(SENSE), both
 * trip points (VINT where Q turns; the loop delay moves it by under 0.1 mV
 * at this slope) and the two ramp rates.
@@ -60,7 +61,11 @@ let k = 0
 foreach r 1e5 1e6 2e7
   let k = k + 1
   let tstop = 2.4 * 32e-12 * $r
-  let tmax = 32e-12 * $r / 500 * stepscale
+  let tmax = 32e-12 * $r / 500
+  if tmax > 256e-9
+    let tmax = 256e-9
+  end
+  let tmax = tmax * stepscale
   alter rsensor = $r
   tran $&tmax $&tstop 0 $&tmax
   wrdata mm_$&k v(q) v(xfix.xdut.vint) v(sense)

@@ -20,7 +20,7 @@ proc log_figures {} {
     return [measure::read_figures [run_file run.log]]
 }
 
-proc say {name value {format %.4g}} {
+proc say {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
 
