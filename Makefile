@@ -8,11 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: osc sim blocks crossings halfstep test layout layout_png signoff check clean
 
-BLOCK_BENCHES := integ comp vtoi mirror chain
+BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
 WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_198 ff_hot_162 ss_rc_low ff_rc_high
-CROSS_BENCHES := osc integ comp vtoi mirror headroom
+CROSS_BENCHES := osc integ comp trip vtoi mirror headroom
 
 # whole circuit at 1 MOhm at the typical corner, period against 16 Cf R
 osc: layout

@@ -57,73 +57,6 @@ save v(vinth) v(vintl) v(vh) v(vl) v(r) v(s) v(vdd)
 save v(xch.tail1) v(xch.out1) v(xch.tail2) v(xch.g) v(xch.d2)
 save v(xcl.tail1) v(xcl.out1) v(xcl.tail2) v(xcl.g) v(xcl.d2)
 tran 1n 47u 0 10n
-
-meas tran vsupply avg v(vdd) from=1u to=2u
-let vhalf = vsupply / 2
-meas tran r_start find v(r) at=1.9u
-meas tran s_start find v(s) at=1.9u
-meas tran th_slow find v(vinth) when v(r)=$&vhalf rise=1 from=2u  to=42u
-meas tran tl_slow find v(vintl) when v(s)=$&vhalf rise=1 from=2u  to=42u
-meas tran th_fast find v(vinth) when v(r)=$&vhalf rise=1 from=46u to=47u
-meas tran tl_fast find v(vintl) when v(s)=$&vhalf rise=1 from=46u to=47u
-meas tran vh_pin  avg v(vh) from=1u to=2u
-meas tran vl_pin  avg v(vl) from=1u to=2u
-
-* both outputs low before the first ramp, else no trip is read
-if r_start gt vhalf
-  echo "error: comparator H output high before its ramp"
-  quit 1
-end
-if s_start gt vhalf
-  echo "error: comparator L output high before its ramp"
-  quit 1
-end
-
-* operating point at the slow trip, where each comparator sits at balance:
-* voltage across each tail, Vds of the input pair, Vsd of the loads, the
-* level-shift sink and the second-stage mirror
-meas tran h_tail1 find v(xch.tail1) when v(r)=$&vhalf rise=1 from=2u to=42u
-meas tran h_out1  find v(xch.out1)  when v(r)=$&vhalf rise=1 from=2u to=42u
-meas tran h_tail2 find v(xch.tail2) when v(r)=$&vhalf rise=1 from=2u to=42u
-meas tran h_g     find v(xch.g)     when v(r)=$&vhalf rise=1 from=2u to=42u
-meas tran h_d2    find v(xch.d2)    when v(r)=$&vhalf rise=1 from=2u to=42u
-meas tran l_tail1 find v(xcl.tail1) when v(s)=$&vhalf rise=1 from=2u to=42u
-meas tran l_out1  find v(xcl.out1)  when v(s)=$&vhalf rise=1 from=2u to=42u
-meas tran l_tail2 find v(xcl.tail2) when v(s)=$&vhalf rise=1 from=2u to=42u
-meas tran l_g     find v(xcl.g)     when v(s)=$&vhalf rise=1 from=2u to=42u
-meas tran l_d2    find v(xcl.d2)    when v(s)=$&vhalf rise=1 from=2u to=42u
-let h_tail_v      = h_tail1
-let l_tail_v      = l_tail1
-let h_pair_vds_v  = h_out1 - h_tail1
-let l_pair_vds_v  = l_out1 - l_tail1
-let h_load_vsd_v  = vsupply - h_out1
-let l_load_vsd_v  = vsupply - l_out1
-let h_tail2_v     = h_tail2
-let l_tail2_v     = l_tail2
-let h_shift_v     = h_g
-let l_shift_v     = l_g
-let h_mirror_vsg_v = vsupply - h_d2
-let l_mirror_vsg_v = vsupply - l_d2
-echo "h_tail_v = $&h_tail_v"
-echo "l_tail_v = $&l_tail_v"
-echo "h_pair_vds_v = $&h_pair_vds_v"
-echo "l_pair_vds_v = $&l_pair_vds_v"
-echo "h_load_vsd_v = $&h_load_vsd_v"
-echo "l_load_vsd_v = $&l_load_vsd_v"
-echo "h_tail2_v = $&h_tail2_v"
-echo "l_tail2_v = $&l_tail2_v"
-echo "h_shift_sink_v = $&h_shift_v"
-echo "l_shift_sink_v = $&l_shift_v"
-echo "h_mirror_vsg_v = $&h_mirror_vsg_v"
-echo "l_mirror_vsg_v = $&l_mirror_vsg_v"
-
-let trip_h_slow_mv = (th_slow - vh_pin) * 1e3
-let trip_l_slow_mv = (tl_slow - vl_pin) * 1e3
-let trip_h_fast_mv = (th_fast - vh_pin) * 1e3
-let trip_l_fast_mv = (tl_fast - vl_pin) * 1e3
-echo "trip_h_slow_mv = $&trip_h_slow_mv"
-echo "trip_l_slow_mv = $&trip_l_slow_mv"
-echo "trip_h_fast_mv = $&trip_h_fast_mv"
-echo "trip_l_fast_mv = $&trip_l_fast_mv"
+wrdata trip_tran v(vinth) v(vintl) v(vh) v(vl) v(r) v(s) v(vdd) v(xch.tail1) v(xch.out1) v(xch.tail2) v(xch.g) v(xch.d2) v(xcl.tail1) v(xcl.out1) v(xcl.tail2) v(xcl.g) v(xcl.d2)
 .endc
 .end

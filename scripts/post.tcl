@@ -385,6 +385,44 @@ proc post_comp {} {
     say latch_split_v [expr {min($reset, $set)}]
 }
 
+proc post_trip {} {
+    # columns: VINT of H 1 and of L 3, VH 5, VL 7, R 9, S 11, VDD 13, then
+    # tail1 out1 tail2 g d2 of H (15 to 23) and of L (25 to 33)
+    set rows [measure::read_table [run_file trip_tran] 34]
+    set supply [measure::mean_between $rows 1e-6 2e-6 13]
+    set half [expr {$supply / 2.0}]
+    set vh [measure::mean_between $rows 1e-6 2e-6 5]
+    set vl [measure::mean_between $rows 1e-6 2e-6 7]
+
+    # both outputs low before the first ramp, else no trip is read
+    foreach column {9 11} name {H L} {
+        if {[measure::value_at $rows 1.9e-6 $column] > $half} {
+            error "post: comparator $name output high before its ramp"
+        }
+    }
+
+    # trip points against the pins: 1.25 mV/us from 2 us, 0.25 V/us from 46 us
+    foreach tag {slow fast} start {2e-6 46e-6} {
+        say trip_h_${tag}_mv [expr {1e3 * ([measure::value_at_edge $rows 1 $half 9 rise $start] - $vh)}]
+        say trip_l_${tag}_mv [expr {1e3 * ([measure::value_at_edge $rows 3 $half 11 rise $start] - $vl)}]
+    }
+
+    # operating point of each comparator at its slow trip
+    foreach side {h l} edge_column {9 11} base {15 25} {
+        set time [lindex [measure::crossings $rows $half rise 2e-6 $edge_column] 0]
+        if {$time eq ""} {
+            error "post: comparator $side never trips on the slow ramp"
+        }
+        lassign [lmap k {0 2 4 6 8} {measure::value_at $rows $time [expr {$base + $k}]}] tail out tail2 g d2
+        say ${side}_tail_v $tail
+        say ${side}_pair_vds_v [expr {$out - $tail}]
+        say ${side}_load_vsd_v [expr {$supply - $out}]
+        say ${side}_tail2_v $tail2
+        say ${side}_shift_sink_v $g
+        say ${side}_mirror_vsg_v [expr {$supply - $d2}]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------

@@ -16,6 +16,8 @@ set figures_of {
             input_node_v_25n input_node_v_5u}
     chain  {delay_h_100k_ns delay_l_100k_ns delay_h_1m_ns delay_l_1m_ns
             delay_h_20m_ns delay_l_20m_ns}
+    trip   {trip_h_slow_mv trip_l_slow_mv trip_h_fast_mv trip_l_fast_mv
+            l_tail_v h_pair_vds_v l_tail2_v}
     osc    {period_us}
     headroom {worst_margin_100k_mv worst_margin_20m_mv margin_follower_100k_mv
             margin_snk_input_100k_mv margin_snk_input_cascode_20m_mv
