@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: osc sim blocks crossings halfstep test layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
-WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch
+WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch sensor
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_198 ff_hot_162 ss_rc_low ff_rc_high
 CROSS_BENCHES := osc integ comp trip vtoi mirror headroom

@@ -11,6 +11,13 @@
 .include goomho_fixture.spice
 
 * ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* stepscale halves every step limit for the half-step check (make halfstep)
+.param stepscale = 1
+.csparam stepscale = {stepscale}
+
+* ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      {vdd}
@@ -38,7 +45,8 @@ foreach r 1e5 7e4 5e4 3e4 1e4 3e3 1e3 1
   let k = k + 1
   let tstop = 8e-6 + 40e-12 * $r
   alter rsensor = $r
-  tran 1.6n $&tstop 0 1.6n
+  let tmax = 1.6e-9 * stepscale
+  tran $&tmax $&tstop 0 $&tmax
   wrdata sensor_$&k v(q) i(vsup)
   echo "rsense$&k = $r"
 end

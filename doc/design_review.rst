@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any circuit was drawn, in one round on
 revision 1 of the architecture, and a second set of cases was read against
 the plan later. Each finding below has the test or run that covers it and
-its latest result. Results are on the schematic and name the run: "CI"
-means the sign-off run of the whole configuration at tt, ss_cold and
-ff_hot, "make blocks" the recorded block benches.
+its latest result. Results name the run: "sign-off" means `make signoff`
+on commit d7c576b (whole circuit with the core extracted, capacitance
+only, and the other blocks on the schematic) at tt, ss_cold and ff_hot;
+"make blocks", "make crossings" and "make halfstep" are the recorded
+design runs of the same circuits, on the schematic except where a bench
+holds the whole circuit, which carries the extracted core.
 
 The findings of the first round are listed in the table below.
 
@@ -29,33 +32,35 @@ The findings of the first round are listed in the table below.
        20 MOhm; 100 nA start-up currents in the mirror replicas
      - rows startup and pm_vtoi_20m (CI); vtoi bench (make blocks); the
        start-up bench at ff_hot with R and C high, outside CI
-     - startup met, worst 0.127 % at ff_hot (0.138 % at ff with R and C
-       high); pm_vtoi_20m met, worst 67.9 degrees at ff_hot. SENSE settles
-       to 0.5 mV 77 to 97 us after the ramp start (vtoi bench), later than
-       the plan's third period
+     - startup met, worst 0.0010 % at tt; pm_vtoi_20m met, worst 63.8
+       degrees at ff_hot (sign-off). SENSE settles to 0.5 mV of its final
+       value 52 to 104 us after the ramp start (vtoi bench, make blocks
+       and make crossings), later than the plan's third period
    * - DR-2
      - Cf corner of +12.4/-11.4 % and the divider load left out of the gain
        budget
      - serious
      - Cf as two 22.2 um MIM units; res_high_po divider of 1.2 MOhm a side
      - rows gain and gain_mismatch (CI)
-     - gain met, -16.1 % to +7.9 %; gain_mismatch met, worst +19.2 % at
-       ss_cold and -18.9 % at ff_hot; typical gain is -4.6 % against the
-       plan's 1 % target (failure 11)
+     - gain -0.11 % at tt, +12.47 % at ss_cold, -12.06 % at ff_hot
+       against the law (sign-off); gain_mismatch worst +14.56 % at ss_cold
+       and -14.21 % at ff_hot over 40 whole-circuit samples
    * - DR-3
      - sensor-open leakage bench sees no voltage across the off switches
      - serious
      - mirrors at the 20 MOhm current, idle outputs at their rails, VG at
        0.9 V
      - row leakage (CI)
-     - met, 3.65 pA at ff_hot, 70 C
+     - met, worst 2.12 pA at ff_hot, 70 C (sign-off), with the idle
+       outputs on the dump node at 0.7 V and 1.1 V
    * - DR-4
      - loop delay counts twice at each threshold
      - serious
      - period law with 2 (dH + dL); chain bench at three slopes
      - chain bench (make blocks); row linearity (CI)
-     - loop delay 18 to 26 ns at the 100 kOhm slope; linearity met,
-       worst 0.26 % at ff_hot
+     - loop delay 25 to 32 ns at the 100 kOhm slope (comp bench, make
+       blocks and make crossings); linearity met with the core extracted,
+       worst 0.315 % at ss_cold (sign-off)
    * - DR-5
      - 1 MHz integrator too slow for the 100 kOhm ramp
      - serious
@@ -123,3 +128,78 @@ The cases of the second reading are listed in the table below.
        are magnitudes
      - tests spread-falling and error-signs in tests/measure.test
      - fixed for supply and startup; model not built
+
+The findings of the review of the first cut are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - RV-1
+     - the mismatch row combined static block figures and left out the
+       whole circuit's own gain error
+     - serious
+     - the mismatch bench runs the whole circuit at 100 kOhm, 1 MOhm and
+       20 MOhm with each sample's mismatch and fits the same line as the
+       row gain; V(SENSE), both trip points, both mirror ratios and Cf of
+       the same sample are printed beside it; a project row holds every
+       sample within 17 %
+     - rows gain_mismatch and gain_mismatch_margin (sign-off, 40 samples
+       at each corner)
+     - met: -2.57 to +1.81 % at tt, +9.71 to +14.56 % at ss_cold, -14.21
+       to -10.29 % at ff_hot
+   * - RV-2
+     - idle mirror outputs fell to a rail and returned their charge
+       through VG
+     - serious
+     - a dump switch on each output steers the idle current into VINT,
+       within 0.2 V of VG
+     - kick bench at 100 kOhm, tt, schematic core, before (commit
+       ebfa0f7 cells) and after; row gain at tt
+     - VG kick +173 / -169 mV before, +22 / -22 mV after; edge charge 30
+       and 55 fC before, 0.17 and 1.8 fC after; gain -0.11 % at tt
+       (sign-off)
+   * - RV-3
+     - periods moved with the time step, and a one-step glitch read as a
+       Q edge
+     - serious
+     - reltol 1e-5 and trtol 1 in every simulation, step limit T/500
+       capped at 256 ns; periods drop Q pulses under 200 ns
+     - make halfstep (doc/halfstep.md); tests period-glitch-high,
+       period-glitch-low and period-short-kept
+     - every whole-circuit bench within 0.05 % at half step; the largest
+       move is 0.032 % (linearity_high at 100 MOhm)
+   * - RV-4
+     - comparator trip sigma of about 6.7 mV against the plan's 2 mV
+     - serious
+     - new comparator: large weak-inversion pair, strong-inversion loads,
+       poly differential loads, two more stages
+     - trip bench, 40 samples at each corner; chain and comp benches
+       (make blocks)
+     - trip sigma 1.6 to 2.0 mV on the trip bench; 1.4 to 2.7 mV read off
+       VINT in the whole circuit (mismatch bench), the 2.7 mV for L at
+       ss_cold; the slope-dependent delay grew (failure 33)
+   * - RV-5
+     - thin headroom at the range ends
+     - moderate
+     - NMOS start-up current cut to 12 nA and replica at L = 8 um; the
+       follower margin is explained in the datasheet, section 8
+     - headroom bench (make blocks, make crossings)
+     - NMOS input cascode at 20 MOhm, ff_hot: -20 mV before, +38 mV
+       after; follower 3 mV over Vdsat at ss_cold, 100 kOhm
+   * - RV-6
+     - below the range the transfer folded back, and a short drew up to
+       1 mA
+     - serious
+     - current limit in the V-to-I buffer near 16 uA
+     - rows sensor_ratio, sensor_rises, sensor_short_supply,
+       sensor_open_edges and sensor_open_supply (sign-off)
+     - met: at most 54.2 % of the 100 kOhm period from 50 kOhm to a
+       short, no rise, at most 32.6 uA shorted and 8.5 uA open

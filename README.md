@@ -8,7 +8,7 @@ VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
                      v
   [mirror: PMOS LV cascode 10:1:1, replica cascode bias] --Is/10--> [NMOS LV cascode 1:1]
                      | source Is/10                                       | sink Is/10
-               [steer: PMOS switch]                                [steer: NMOS switch]
+      [steer: PMOS switch, idle into VINT]                [steer: NMOS switch, idle into VINT]
                      +--------------------> VG <---------------------------+
                                             |
                  VH, VL -> [divider: VCM = 0.9 V, 1.2 MOhm a side]
@@ -20,28 +20,34 @@ VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
 
 ## Results
 
-The table below gives each row of the specification with its figure from the sign-off run of the first-cut schematic (`make check`, run on 2026-12-23). The worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low) is given with its corner. The core is not drawn yet, so every figure is from the schematic.
+The table below gives each row of the specification with its figure from `make signoff` on commit d7c576b. The whole circuit carries the drawn core extracted (capacitance only) and the other blocks on the schematic; the phase margins come from AC runs of the schematic blocks. The worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low) is given with its corner. `doc/datasheet.rst` gives every corner.
 
-| Row | Figure | Limit | Corner | View | Run | Status |
-|---|---|---|---|---|---|---|
-| function_typical: period at 1 MOhm | 30.71 us | 25.6 to 38.4 us | tt | schematic | osc, sign-off | met |
-| function: period at 1 MOhm | 27.02 us | 25.6 to 38.4 us | ff_hot | schematic | osc, sign-off | met |
-| linearity, 100k to 20M | 0.259 % | 2 % max | ff_hot | schematic (core not yet extracted) | linearity, sign-off | met on the schematic |
-| gain against 32 ps/ohm | -16.11 % | +-20 % | ff_hot | schematic | linearity, sign-off | met |
-| gain_mismatch, 40 samples | +19.21 % | +-20 % | ss_cold, sample 39 | schematic | mismatch, sign-off | met |
-| power at 100 kOhm | 26.76 uW | 40 uW max | tt | schematic | power, sign-off | met |
-| supply: period shift 1.62 to 1.98 V | 0.286 % | 1 % max | tt | schematic | supply, sign-off | met |
-| pm_vtoi_100k | 92.5 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
-| pm_vtoi_20m | 67.9 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
-| pm_integrator | 78.5 deg | 55 deg min | ff_hot | schematic | loop, sign-off | met |
-| startup: fourth period | 0.127 % | 1 % max | ff_hot | schematic | startup, sign-off | met |
-| leakage into VG at 70 C | 3.65 pA | 25 pA max | ff_hot | schematic | leak, sign-off | met |
-| linearity_high, 20M to 100M (stretch) | 0.296 % | 5 % max | tt | schematic | linearity_high, sign-off | met |
-| model agreement | | 2 % max | | model | | pending, not built |
-| counter, counter_reset, flow | | | | logic | | pending, not built |
-| enob (stretch) | | 12 bits min | | model | | pending, not built |
+| Row | Figure | Limit | Corner | View | Status |
+|---|---|---|---|---|---|
+| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | met |
+| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | met |
+| linearity, 100k to 20M | 0.315 % | 2 % max | ss_cold | core extracted | met |
+| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | met |
+| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | met |
+| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | met |
+| power at 100 kOhm | 26.48 uW | 40 uW max | tt | core extracted | met |
+| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | met |
+| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | met |
+| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | met |
+| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | met |
+| startup: fourth period | 0.0010 % | 1 % max | tt | core extracted | met |
+| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | met |
+| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | met |
+| sensor_short_supply (project row) | 32.6 uA | 100 uA max | ff_hot | core extracted | met |
+| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | met |
+| sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | met |
+| linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | met |
+| goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | met |
+| model agreement | | 2 % max | | model | pending, not built |
+| counter, counter_reset, flow | | | | logic | pending, not built |
+| enob (stretch) | | 12 bits min | | model | pending, not built |
 
-Rows not in the table are not built yet: the real-number model, the counter and its flow, the drawn core and the planted faults. They stand in `signoff/pending`, which CI prints.
+The real-number model, the counter with its bench and flow, and the counter's planted fault are not built yet. They stand in `signoff/pending`, which CI prints, so the verdict of `signoff run signoff/goomho.toml` is SIGNOFF OPEN; `signoff/goomho_core.toml` gives SIGNOFF PASS.
 
 ## Use
 
@@ -53,17 +59,17 @@ The tests, which run the project's own measurement tests and then `signoff run` 
 
     make check
 
-`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner, and `make blocks` records the block benches that no row holds in `doc/block_figures.md`.
+`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner. Three design runs are kept outside CI and recorded with their generators: `make blocks` writes the block benches that no row holds to `doc/block_figures.md`, `make crossings` runs each block's shortest bench at the crossings of the ranges into `doc/crossings.md`, and `make halfstep` reruns every whole-circuit bench with its step halved into `doc/halfstep.md`.
 
 `make layout` draws goomho_core with Magic from the kit's device generators (`layout/goomho_core.tcl`) into `build/layout/goomho_core.gds`, 39,846 um2. `signoff run signoff/goomho_core.toml` checks its DRC, LVS, planted fault and the core_mirror row on the extracted core, and `make layout_png` redraws `doc/goomho_core.png`.
 
 ## Tools
 
-The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, Magic, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command; the layout picture needs the klayout module of `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. The whole `signoff run` took 78 s of wall time on 8 cores (9 CPU minutes) in a clean clone on 2026-12-23, against the 30 minutes that CI aims at; the own tests take a few seconds.
+The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, Magic, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command; the layout picture needs the klayout module of `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. `make signoff` took 23 minutes of wall time on 8 cores (159 CPU minutes) on commit d7c576b, against the 30 minutes that CI aims at; the own tests take a few seconds.
 
 ## Verification notes
 
-The period, line-fit, power, loop-gain, delay and block-gain measurements are Tcl procedures in `scripts/measure.tcl`, tested in `tests/measure.test` on signals with known answers, both orders and signs, and missing or garbled inputs. The figures that decks compute inside ngspice with `meas` and `let` (the block benches, the mismatch bench's trip points, mirror ratios and Cf, and the leak bench's currents) have no tests of their own yet, and stand in `signoff/pending` under `deck_measure_tests`. The block benches and the corner crossings are run outside CI; their figures are in `doc/block_figures.md` and in section 5 of `doc/datasheet.rst`. Wire loads on the schematic are plain capacitors in `goomho_core` and `goomho`, estimates that the extracted core will replace.
+Every figure that a bench prints past ngspice's raw signals is computed by Tcl procedures in `scripts/measure.tcl`, run by `scripts/post.tcl`, and tested in `tests/*.test` on signals with known answers, both orders and signs, and missing or garbled inputs. The decks themselves only write waveforms and print raw values. Periods drop Q pulses shorter than 200 ns. The estimated wire loads stay on the schematic blocks in `goomho`; the core carries its extracted capacitance.
 
 ## Layout of the repository
 
