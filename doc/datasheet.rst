@@ -121,9 +121,8 @@ Supply current, open (uA)       7.88     7.42     8.49     10 max
 Firmware reads each fault as follows. A period shorter than 80 % of the
 shortest in-range period at the slow corner means a low or shorted
 sensor; the period clamps near 1.1 to 1.7 us. An open sensor leaves Q
-still, which the counter reports as an overflow word every 65.5 ms. A
-period longer than that of 20 MOhm at the fast corner means a sensor
-above the range.
+still, with the supply current near its idle value; the counter is meant
+to report it as an overflow word every 65.5 ms.
 
 5. Blocks
 ---------
@@ -135,22 +134,25 @@ Each block is one subcircuit in cells/. The figures below come from
 Block              Function                                    Current
 =================  ==========================================  ============
 goomho_bias        100 nA master, NB and PB gate lines         0.2 uA
-goomho_vtoi        Miller OTA with tracking tail, slew boosts  VTOI_UA uA + Is
+goomho_vtoi        Miller OTA with tracking tail, slew boosts  0.53 uA + Is
                    and current limit
 goomho_mirror      PMOS 10:1:1 and NMOS 1:1 LV cascodes,       Is/5 + 0.2 uA
                    256 um^2 units
 goomho_steer       switches into VG, dump switches into VINT,  dynamic
                    gate drivers
-goomho_integrator  Miller OTA, Cf, VCM divider                 INTEG_UA uA
-goomho_comparator  three-stage continuous-time, two instances  COMP_UA uA
-                                                               with latch
+goomho_integrator  Miller OTA, Cf, VCM divider                 2.86 uA
+goomho_comparator  three-stage continuous-time, two instances  4.32 uA with
+                                                               the latch
 goomho_latch       NOR SR latch with buffers                   leakage
 =================  ==========================================  ============
 
 The comparator trip points spread by 1.84, 1.78 and 2.00 mV (H) and
 1.62, 1.57 and 1.72 mV (L) at tt, ss_cold and ff_hot (trip bench, 40
 samples at 1.25 mV/us, schematic). The loop delay from a threshold to the
-source switch gate is DELAYS (chain bench, tt, extracted core); at the
+source switch gate is 27.6 ns (H) and 28.4 ns (L) at
+the 100 kOhm slope and 37.5 and 29.8 ns at the 1 MOhm slope (chain bench,
+tt, extracted core), and 22.5 to 32.6 ns at the 100 kOhm slope over the
+three corners; at the
 20 MOhm slope the reading is dominated by the comparator's offset over the
 slope. The mirror ratio spreads by 0.73 % (source) and 1.10 % (sink) at
 5 uA and 1.07 % and 1.54 % at 25 nA (mirror bench, tt, 40 samples).
@@ -192,8 +194,10 @@ ID     38.2         398.0       20 fF
 
 VG couples 20.4 fF to VINT, which adds 1 % to Cf; most of it is Magic
 counting metal4 over a MIM top plate as wiring (failures, entry 23).
-With the core extracted the period at 1 MOhm and tt moves by 0.13 us
-against the schematic core and linearity stays within 0.32 %.
+At tt the extracted core lengthens the period at 1 MOhm from 32.22 to
+32.33 us against the schematic core, and linearity reads 0.291 %
+against 0.195 % (osc and linearity benches, `signoff sim --schematic`
+for the schematic core).
 
 7. Verification notes
 ---------------------

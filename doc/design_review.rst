@@ -30,10 +30,11 @@ The findings of the first round are listed in the table below.
      - rising and falling slew boosts, a second input pair whose tail
        tracks Is (limited to one unit), crossover 8.5 to 10.2 kHz at
        20 MOhm; 100 nA start-up currents in the mirror replicas
-     - rows startup and pm_vtoi_20m (CI); vtoi bench (make blocks); the
+     - rows startup and pm_vtoi_20m (sign-off); vtoi bench (make blocks); the
        start-up bench at ff_hot with R and C high, outside CI
-     - startup met, worst 0.0010 % at tt; pm_vtoi_20m met, worst 63.8
-       degrees at ff_hot (sign-off). SENSE settles to 0.5 mV of its final
+     - startup met, worst 0.0010 % at tt (sign-off), 0.0013 % at ff with
+       R and C high (crossings configuration, once); pm_vtoi_20m met, worst
+       63.8 degrees at ff_hot (sign-off). SENSE settles to 0.5 mV of its final
        value 52 to 104 us after the ramp start (vtoi bench, make blocks
        and make crossings), later than the plan's third period
    * - DR-2
@@ -41,7 +42,7 @@ The findings of the first round are listed in the table below.
        budget
      - serious
      - Cf as two 22.2 um MIM units; res_high_po divider of 1.2 MOhm a side
-     - rows gain and gain_mismatch (CI)
+     - rows gain and gain_mismatch (sign-off)
      - gain -0.11 % at tt, +12.47 % at ss_cold, -12.06 % at ff_hot
        against the law (sign-off); gain_mismatch worst +14.56 % at ss_cold
        and -14.21 % at ff_hot over 40 whole-circuit samples
@@ -50,32 +51,33 @@ The findings of the first round are listed in the table below.
      - serious
      - mirrors at the 20 MOhm current, idle outputs at their rails, VG at
        0.9 V
-     - row leakage (CI)
+     - row leakage (sign-off)
      - met, worst 2.12 pA at ff_hot, 70 C (sign-off), with the idle
        outputs on the dump node at 0.7 V and 1.1 V
    * - DR-4
      - loop delay counts twice at each threshold
      - serious
      - period law with 2 (dH + dL); chain bench at three slopes
-     - chain bench (make blocks); row linearity (CI)
-     - loop delay 25 to 32 ns at the 100 kOhm slope (comp bench, make
+     - chain bench (make blocks); row linearity (sign-off)
+     - loop delay 23 to 33 ns at the 100 kOhm slope (comp bench, make
        blocks and make crossings); linearity met with the core extracted,
        worst 0.315 % at ss_cold (sign-off)
    * - DR-5
      - 1 MHz integrator too slow for the 100 kOhm ramp
      - serious
      - f_u at least 3 MHz at ss_cold; first stage at most 20 % of its tail
-     - integ bench (make blocks); row pm_integrator (CI)
+     - integ bench (make blocks); row pm_integrator (sign-off)
      - f_u 3.28 MHz at ss_cold, stage one 13.9 % of its tail, lag 48 ns;
-       pm_integrator met, worst 78.5 degrees
+       pm_integrator met, worst 73.6 degrees at ff_hot
    * - DR-6
      - fixed cascode bias cannot span the 200:1 current
      - serious
-     - cascode gates from replica stacks fed by half units, with 10 nA
-       start-up currents
-     - mirror bench (make blocks); row linearity (CI)
-     - ratio error within 0.28 % from 25 nA to 5 uA at every corner;
-       input node 0.59 V at 5 uA in ss_cold
+     - cascode gates from replica stacks fed by half units; start-up
+       current on the NMOS replica cut to 12 nA (failures, entry 18)
+     - mirror and headroom benches (make blocks); row linearity (sign-off)
+     - ratio error within 0.16 % from 25 nA to 5 uA at every corner;
+       input node 0.58 V at 5 uA in ss_cold; every mirror margin 38 mV or
+       more
    * - DR-7
      - reset released while Q is high starts a short window
      - serious
@@ -92,8 +94,8 @@ The findings of the first round are listed in the table below.
      - transient lengths leave out the lead-in from a rail
      - minor
      - function and linearity benches start inside the window with .ic
-     - CI wall time
-     - whole sign-off run 78 s on 8 cores
+     - wall time of make signoff
+     - 23 minutes on 8 cores, 159 CPU minutes
 
 The cases of the second reading are listed in the table below.
 
@@ -112,9 +114,9 @@ The cases of the second reading are listed in the table below.
      - serious
      - each piece of VG held by its own source; the figure is the sum of
        the magnitudes
-     - leak bench (CI); post procedure tested in tests/measure.test
-     - fixed; source switch +1.15 pA, sink switch -2.50 pA, sum 3.65 pA
-       at ff_hot
+     - leak bench (sign-off); post procedure tested in tests/measure.test
+     - fixed; source switch +1.15 pA, sink switch -0.97 pA, sum 2.12 pA
+       at ff_hot, the same with the dump node at 0.7 V and 1.1 V
    * - 2-2
      - a stopped oscillator is reported once or never
      - serious

@@ -28,6 +28,22 @@ proc say {name value {format %.6g}} {
 # Benches
 # ----------------------------------------------------------------------------
 
+# Resistances that a deck printed as rsense1, rsense2 ... and the last
+# clean period of each run's waveform PREFIX_K.
+proc periods_by_run {prefix {min_columns 2}} {
+    global q_level
+    set figures [log_figures]
+    set resistances {}
+    set periods {}
+    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
+        set rows [measure::read_table [run_file ${prefix}_$k] $min_columns]
+        lappend resistances [dict get $figures rsense$k]
+        lappend periods [measure::last_period $rows $q_level]
+    }
+    return [list $resistances $periods]
+}
+
+
 proc post_osc {} {
     global q_level
     set figures [log_figures]
@@ -39,15 +55,7 @@ proc post_osc {} {
 }
 
 proc post_linearity {{prefix lin}} {
-    global q_level
-    set figures [log_figures]
-    set resistances {}
-    set periods {}
-    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
-        set rows [measure::read_table [run_file ${prefix}_$k]]
-        lappend resistances [dict get $figures rsense$k]
-        lappend periods [measure::last_period $rows $q_level]
-    }
+    lassign [periods_by_run $prefix] resistances periods
     set fit [measure::line_fit $resistances $periods]
     foreach r $resistances t $periods e [dict get $fit errors] {
         say period_[format %.0f [expr {$r / 1e3}]]k_us [expr {$t * 1e6}]
@@ -136,14 +144,7 @@ proc post_loop {} {
 
 proc post_mismatch {} {
     global q_level
-    set figures [log_figures]
-    set resistances {}
-    set periods {}
-    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
-        set rows [measure::read_table [run_file mm_$k] 6]
-        lappend resistances [dict get $figures rsense$k]
-        lappend periods [measure::last_period $rows $q_level]
-    }
+    lassign [periods_by_run mm 6] resistances periods
     set fit [measure::line_fit $resistances $periods]
     foreach r $resistances t $periods {
         say period_[format %.0f [expr {$r / 1e3}]]k_us [expr {$t * 1e6}]
