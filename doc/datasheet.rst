@@ -206,7 +206,7 @@ Every simulation runs with reltol 1e-5 and trtol 1, and each
 whole-circuit bench limits its step to T/500, capped at 256 ns. `make
 halfstep` reruns each whole-circuit bench at tt with every step limit
 halved; no period moved by more than 0.05 % (doc/halfstep.md, largest
-0.032 % at 100 MOhm). The period measurement drops Q pulses shorter than
+0.0076 % at 100 MOhm). The period measurement drops Q pulses shorter than
 200 ns, far under the shortest half period of about 0.5 us at the
 current limit.
 
