@@ -177,7 +177,7 @@ below.
      - make halfstep (doc/halfstep.md); tests period-glitch-high,
        period-glitch-low and period-short-kept
      - every whole-circuit bench within 0.05 % at half step; the largest
-       move is 0.032 % (linearity_high at 100 MOhm)
+       move is 0.0076 % (linearity_high at 100 MOhm)
    * - RV-4
      - comparator trip sigma of about 6.7 mV against the plan's 2 mV
      - serious
