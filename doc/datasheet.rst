@@ -155,7 +155,7 @@ tt, extracted core), and 22.5 to 32.6 ns at the 100 kOhm slope over the
 three corners; at the
 20 MOhm slope the reading is dominated by the comparator's offset over the
 slope. The mirror ratio spreads by 0.73 % (source) and 1.10 % (sink) at
-5 uA and 1.07 % and 1.54 % at 25 nA (mirror bench, tt, 40 samples).
+5 uA and 1.07 % and 1.54 % at 25 nA (mirror bench, tt, 40 samples, schematic, run once outside CI).
 
 6. Layout
 ---------

@@ -121,6 +121,18 @@ proc measure::crossings {rows level edge {start 0.0} {column 1}} {
     return $times
 }
 
+# Last crossing of level in the given direction at or after start and
+# before stop, or an empty string where there is none.
+proc measure::last_crossing_before {rows level edge stop {start 0.0} {column 1}} {
+    set last {}
+    foreach time [crossings $rows $level $edge $start $column] {
+        if {$time < $stop} {
+            set last $time
+        }
+    }
+    return $last
+}
+
 # Rising crossings left once every pulse, high or low, shorter than
 # min_pulse_s has been taken out with the two edges that bound it.
 proc measure::clean_rises {rows level {start 0.0} {column 1}} {
@@ -195,12 +207,8 @@ proc measure::ramp_delay {rows column_in level_in edge_in column_out level_out e
     set sign [expr {$edge_in eq "rise" ? 1.0 : -1.0}]
     set times {}
     foreach offset [list $span [expr {2.0 * $span}]] {
-        set before {}
-        foreach time [crossings $rows [expr {$level_in - $sign * $offset}] $edge_in $start $column_in] {
-            if {$time < $time_out} {
-                set before $time
-            }
-        }
+        set before [last_crossing_before $rows [expr {$level_in - $sign * $offset}] \
+            $edge_in $time_out $start $column_in]
         if {$before eq ""} {
             error "measure: column $column_in does not reach [expr {$level_in - $sign * $offset}] before the edge"
         }
@@ -432,21 +440,11 @@ proc measure::ramp_rate {rows column low high edge {stop Inf}} {
     }
     set first [expr {$edge eq "rise" ? $low : $high}]
     set second [expr {$edge eq "rise" ? $high : $low}]
-    set end {}
-    foreach time [crossings $rows $second $edge 0.0 $column] {
-        if {$time < $stop} {
-            set end $time
-        }
-    }
+    set end [last_crossing_before $rows $second $edge $stop 0.0 $column]
     if {$end eq ""} {
         error "measure: column $column never ramps through $second ($edge)"
     }
-    set begin {}
-    foreach time [crossings $rows $first $edge 0.0 $column] {
-        if {$time < $end} {
-            set begin $time
-        }
-    }
+    set begin [last_crossing_before $rows $first $edge $end 0.0 $column]
     if {$begin eq ""} {
         error "measure: column $column never ramps through $first ($edge)"
     }

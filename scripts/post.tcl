@@ -302,18 +302,11 @@ proc sensor_tag {resistance} {
 
 proc post_sensor {} {
     global q_level sensor_clamp_pct
-    set figures [log_figures]
-    set resistances {}
-    set periods {}
-    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
-        set rows [measure::read_table [run_file sensor_$k] 4]
-        set resistance [dict get $figures rsense$k]
-        set period [measure::last_period $rows $q_level]
-        if {[llength $resistances] > 0 && $resistance >= [lindex $resistances end]} {
+    lassign [periods_by_run sensor 4] resistances periods
+    foreach resistance $resistances period $periods previous [concat Inf [lrange $resistances 0 end-1]] {
+        if {$resistance >= $previous} {
             error "post: resistances must fall from run to run"
         }
-        lappend resistances $resistance
-        lappend periods $period
         say period_[sensor_tag $resistance]_us [expr {$period * 1e6}]
     }
     if {[llength $resistances] < 3} {
@@ -334,6 +327,7 @@ proc post_sensor {} {
     say ratio_pct [measure::worst_ratio_pct $low [lindex $periods 0]]
     say rises [measure::period_rises $periods $sensor_clamp_pct] %d
     # supply current over the last two whole periods with SENSE shorted
+    set rows [measure::read_table [run_file sensor_[llength $resistances]] 4]
     set rises [measure::clean_rises $rows $q_level]
     if {[llength $rises] < 3} {
         error "post: fewer than two whole periods with SENSE shorted"
