@@ -1,0 +1,259 @@
+// ============================================================================
+// goomho_model.sv    real-number model of the resistance-to-period oscillator
+// ============================================================================
+// Q = 0: the source current Isrc flows into VG and VINT falls toward VL.
+// Q = 1: the sink current Isnk is drawn from VG and VINT rises toward VH.
+//
+// The steered currents are the sensor current V(SENSE)/R through the mirror,
+// 10:1 with the ratio error of each output, plus the signed leakage into VG
+// of that latch state:
+//
+//   If = rsrc(R) V(SENSE)(R) / (10 R) + Lsrc       VINT falls at sf = If / Cf
+//   Ir = rsnk(R) V(SENSE)(R) / (10 R) - Lsnk       VINT rises at sr = Ir / Cf
+//
+// A comparator trips when VINT crosses its trip point; the current reverses
+// a loop delay d(s) later, and VINT lags the integrated charge by the
+// integrator lag g(s). The integrated charge x (as a voltage on Cf) so turns
+// round beyond each trip point by the slope times delay and lag:
+//
+//   xtop = VH' + sr (dH(sr) + g(sr))        xbot = VL' - sf (dL(sf) + g(sf))
+//
+// Each switch edge puts a charge Q into VG, a step of -Q/Cf in x. Each half
+// period is the window charge over the steered current:
+//
+//   Tfall = (Cf (xtop - xbot) - Qsrc) / If         (Q low)
+//   Trise = (Cf (xtop - xbot) + Qsnk) / Ir         (Q high)
+//
+// d(s) and g(s) are read at three slopes and interpolated in ln s; V(SENSE)
+// and the mirror ratios are read at three resistances and interpolated in
+// ln R, held beyond the ends. A noise voltage drawn at each trip, with rms
+// TRIP_NOISE_V referred to VINT, gives the period jitter. With no sensor
+// current (R open) Q holds its level.
+//
+// The defaults are the design's values: Cf = 2 pF, trips at 1.1 and 0.7 V,
+// V(SENSE) = 0.5 V, exact mirrors, no delay, leakage, charge or noise, which
+// give T = 16 Cf R. The model bench fits every parameter from the blocks.
+// ============================================================================
+`timescale 1s / 1fs
+
+module goomho_model #(
+    // window
+    parameter real CF       = 2e-12,   // feedback capacitance, F
+    parameter real VH_TRIP  = 1.1,     // VINT where comparator H trips, V
+    parameter real VL_TRIP  = 0.7,     // VINT where comparator L trips, V
+
+    // V-to-I and mirror, at three sensor resistances
+    parameter real R_LOW         = 1e5,  // ohm
+    parameter real R_MID         = 1e6,
+    parameter real R_HIGH        = 2e7,
+    parameter real SENSE_LOW     = 0.5,  // V(SENSE), V
+    parameter real SENSE_MID     = 0.5,
+    parameter real SENSE_HIGH    = 0.5,
+    parameter real RSRC_LOW      = 1.0,  // source output against Is/10
+    parameter real RSRC_MID      = 1.0,
+    parameter real RSRC_HIGH     = 1.0,
+    parameter real RSNK_LOW      = 1.0,  // sink output against Is/10
+    parameter real RSNK_MID      = 1.0,
+    parameter real RSNK_HIGH     = 1.0,
+
+    // loop delay and integrator lag, at three slopes of VINT
+    parameter real S_FAST        = 2.5e5,  // V/s (100 kOhm)
+    parameter real S_MID         = 2.5e4,  // V/s (1 MOhm)
+    parameter real S_SLOW        = 1.25e3, // V/s (20 MOhm)
+    parameter real DH_FAST       = 0.0,    // trip of H to current reversal, s
+    parameter real DH_MID        = 0.0,
+    parameter real DH_SLOW       = 0.0,
+    parameter real DL_FAST       = 0.0,    // trip of L to current reversal, s
+    parameter real DL_MID        = 0.0,
+    parameter real DL_SLOW       = 0.0,
+    parameter real LAG_FAST      = 0.0,    // VINT behind the integrated charge, s
+    parameter real LAG_MID       = 0.0,
+    parameter real LAG_SLOW      = 0.0,
+
+    // leakage and switch charge, signed, into VG
+    parameter real LEAK_SRC      = 0.0,  // with the source on (Q low), A
+    parameter real LEAK_SNK      = 0.0,  // with the sink on (Q high), A
+    parameter real CHARGE_SRC    = 0.0,  // at the edge that turns the source on, C
+    parameter real CHARGE_SNK    = 0.0,  // at the edge that turns the sink on, C
+
+    // jitter
+    parameter real    TRIP_NOISE_V = 0.0,  // rms noise at each trip, referred to VINT
+    parameter integer SEED         = 1
+) (
+    output logic q,
+    output logic qn
+);
+
+    // ------------------------------------------------------------------------
+    // Sensor
+    // ------------------------------------------------------------------------
+    // set by the bench with set_sensor(); 0 or less is an open sensor
+    real  sensor_ohm = 1e6;
+    event sensor_changed;
+
+    task automatic set_sensor(input real ohm);
+        sensor_ohm = ohm;
+        -> sensor_changed;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Interpolation
+    // ------------------------------------------------------------------------
+    // y at x from three points, linear in ln x, held beyond the ends
+    function automatic real held(input real x, input real x1, input real y1,
+                                 input real x2, input real y2,
+                                 input real x3, input real y3);
+        real lo, hi;
+        lo = (x1 < x3) ? x1 : x3;
+        hi = (x1 < x3) ? x3 : x1;
+        if (x <= lo) return (x1 < x3) ? y1 : y3;
+        if (x >= hi) return (x1 < x3) ? y3 : y1;
+        return line_in_log(x, x1, y1, x2, y2, x3, y3);
+    endfunction
+
+    // y at x from three points, linear in ln x on the nearer pair, carried on
+    // beyond the ends
+    function automatic real line_in_log(input real x, input real x1, input real y1,
+                                        input real x2, input real y2,
+                                        input real x3, input real y3);
+        if ((x - x2) * (x1 - x2) > 0)
+            return y2 + (y1 - y2) * $ln(x / x2) / $ln(x1 / x2);
+        return y2 + (y3 - y2) * $ln(x / x2) / $ln(x3 / x2);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Equations
+    // ------------------------------------------------------------------------
+    function automatic real sensor_tenth(input real ohm);
+        return held(ohm, R_LOW, SENSE_LOW, R_MID, SENSE_MID, R_HIGH, SENSE_HIGH) / ohm / 10.0;
+    endfunction
+
+    // current into VG that makes VINT fall, source on
+    function automatic real current_fall(input real ohm);
+        if (ohm <= 0.0) return 0.0;
+        return held(ohm, R_LOW, RSRC_LOW, R_MID, RSRC_MID, R_HIGH, RSRC_HIGH)
+               * sensor_tenth(ohm) + LEAK_SRC;
+    endfunction
+
+    // current out of VG that makes VINT rise, sink on
+    function automatic real current_rise(input real ohm);
+        if (ohm <= 0.0) return 0.0;
+        return held(ohm, R_LOW, RSNK_LOW, R_MID, RSNK_MID, R_HIGH, RSNK_HIGH)
+               * sensor_tenth(ohm) - LEAK_SNK;
+    endfunction
+
+    // delay and lag at slope s, never negative
+    function automatic real at_slope(input real s, input real fast, input real mid,
+                                     input real slow);
+        real d;
+        d = line_in_log(s, S_FAST, fast, S_MID, mid, S_SLOW, slow);
+        return (d > 0.0) ? d : 0.0;
+    endfunction
+
+    // turning points of the integrated charge, as a voltage on Cf
+    function automatic real x_top(input real ohm, input real noise);
+        real sr;
+        sr = current_rise(ohm) / CF;
+        return VH_TRIP + noise + sr * (at_slope(sr, DH_FAST, DH_MID, DH_SLOW)
+                                     + at_slope(sr, LAG_FAST, LAG_MID, LAG_SLOW));
+    endfunction
+
+    function automatic real x_bottom(input real ohm, input real noise);
+        real sf;
+        sf = current_fall(ohm) / CF;
+        return VL_TRIP + noise - sf * (at_slope(sf, DL_FAST, DL_MID, DL_SLOW)
+                                     + at_slope(sf, LAG_FAST, LAG_MID, LAG_SLOW));
+    endfunction
+
+    // half periods at a fixed sensor, for the benches and the long sweeps
+    function automatic real half_fall(input real ohm);
+        return (CF * (x_top(ohm, 0.0) - x_bottom(ohm, 0.0)) - CHARGE_SRC) / current_fall(ohm);
+    endfunction
+
+    function automatic real half_rise(input real ohm);
+        return (CF * (x_top(ohm, 0.0) - x_bottom(ohm, 0.0)) + CHARGE_SNK) / current_rise(ohm);
+    endfunction
+
+    function automatic real period(input real ohm);
+        return half_fall(ohm) + half_rise(ohm);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Noise
+    // ------------------------------------------------------------------------
+    integer seed = SEED;
+
+    // one normal draw, Box-Muller on two uniform draws in (0, 1)
+    function automatic real normal();
+        real u1, u2;
+        u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+        u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Oscillation
+    // ------------------------------------------------------------------------
+    // x runs between the turning points; a change of sensor mid-way is taken
+    // at once for the rest of the half period
+    real x;        // integrated charge on Cf, V
+    real target;   // turning point of this half
+    real noise;    // trip noise of this half's threshold
+    real slope;    // |dx/dt| of this half, V/s
+    realtime since;
+    logic changed; // the sensor changed before the turning point
+
+    assign qn = ~q;
+
+    initial begin
+        q = 1'b1;
+        x = VL_TRIP;
+        forever begin
+            noise = TRIP_NOISE_V * normal();
+            // sink on: x rises to its top turning point
+            if (q) begin
+                target = x_top(sensor_ohm, noise);
+                while (x < target) begin
+                    slope = current_rise(sensor_ohm) / CF;
+                    since = $realtime;
+                    if (slope > 0.0) begin
+                        changed = 1'b0;
+                        fork : rising
+                            #((target - x) / slope);
+                            begin @(sensor_changed); changed = 1'b1; end
+                        join_any
+                        disable rising;
+                        if (changed) x = x + slope * ($realtime - since);
+                        else x = target;
+                    end else
+                        @(sensor_changed);
+                    target = x_top(sensor_ohm, noise);
+                end
+                q = 1'b0;
+                x = x - CHARGE_SRC / CF;
+            end else begin
+                // source on: x falls to its bottom turning point
+                target = x_bottom(sensor_ohm, noise);
+                while (x > target) begin
+                    slope = current_fall(sensor_ohm) / CF;
+                    since = $realtime;
+                    if (slope > 0.0) begin
+                        changed = 1'b0;
+                        fork : falling
+                            #((x - target) / slope);
+                            begin @(sensor_changed); changed = 1'b1; end
+                        join_any
+                        disable falling;
+                        if (changed) x = x - slope * ($realtime - since);
+                        else x = target;
+                    end else
+                        @(sensor_changed);
+                    target = x_bottom(sensor_ohm, noise);
+                end
+                q = 1'b1;
+                x = x - CHARGE_SNK / CF;
+            end
+        end
+    end
+
+endmodule
