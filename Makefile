@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/goomho.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc sim blocks crossings halfstep test layout layout_png signoff check clean
+.PHONY: osc sim counter blocks crossings halfstep test layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
 WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch sensor
@@ -21,6 +21,11 @@ osc: layout
 # one bench at one corner: make sim BENCH=linearity CORNER=ss_cold
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# counter bench and reset test in Icarus, in build/counter/: failures and
+# unknown output bits
+counter:
+	tclsh scripts/counter_bench.tcl
 
 # block benches that no row holds, recorded for the design review
 blocks: layout

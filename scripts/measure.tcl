@@ -816,3 +816,120 @@ proc measure::edge_count {rows level {start 0.0} {column 1}} {
     return [expr {[llength [crossings $rows $level rise $start $column]]
                   + [llength [crossings $rows $level fall $start $column]]}]
 }
+
+# ----------------------------------------------------------------------------
+# Counter bench logs
+# ----------------------------------------------------------------------------
+# benches/counter_tb.sv runs in two groups, each printing one line a case
+# and a summary:
+#   case NAME pass: what was seen
+#   case NAME fail: what was seen
+#   summary: N cases, F failures
+# benches/counter_reset_tb.sv prints one line a stage and a summary:
+#   reset asserted: U unknown bits in S samples of B bits
+#   reset running: U unknown bits in S samples of B bits, W words
+#   reset summary: U unknown bits
+namespace eval measure {
+    variable counter_cases {
+        running {words_100k words_1m words_20m release_q_high release_q_low
+                 reset_mid_window stop_mid_window restart_after_overflow
+                 valid_pulse word_held}
+        stopped {stop_from_reset}
+    }
+}
+
+# Failed cases in the log text of one group whose cases are listed. A case
+# missing or printed twice, a case not in the list, a garbled case or summary
+# line, or a summary missing or at odds with the case lines fails.
+proc measure::counter_failures {text cases} {
+    set seen [dict create]
+    set summary {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match case* $line]} {
+            if {![regexp {^case ([a-z0-9_]+) (pass|fail): \S.*$} $line -> name verdict]} {
+                error "measure: garbled case line: $line"
+            }
+            if {$name ni $cases} {
+                error "measure: case $name is not one of the bench's cases"
+            }
+            if {[dict exists $seen $name]} {
+                error "measure: case $name printed twice"
+            }
+            dict set seen $name $verdict
+        } elseif {[string match summary* $line]} {
+            if {![regexp {^summary: ([0-9]+) cases, ([0-9]+) failures$} $line -> count failed]} {
+                error "measure: garbled summary line: $line"
+            }
+            if {$summary ne ""} {
+                error "measure: summary printed twice"
+            }
+            set summary [list [scan $count %d] [scan $failed %d]]
+        }
+    }
+    foreach name $cases {
+        if {![dict exists $seen $name]} {
+            error "measure: case $name was not printed"
+        }
+    }
+    if {$summary eq ""} {
+        error "measure: no summary line, the bench did not finish"
+    }
+    set failures 0
+    dict for {name verdict} $seen {
+        if {$verdict eq "fail"} {
+            incr failures
+        }
+    }
+    if {$summary ne [list [dict size $seen] $failures]} {
+        error "measure: summary [lindex $summary 0] cases, [lindex $summary 1] failures, but\
+            the lines hold [dict size $seen] cases, $failures failures"
+    }
+    return $failures
+}
+
+# Unknown output bits in the log text of the reset test. Each stage must be
+# printed once with samples and, running, words; the summary must be their sum.
+proc measure::reset_unknowns {text} {
+    set stages [dict create]
+    set summary {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match reset* $line]} continue
+        if {[regexp {^reset (asserted|running): ([0-9]+) unknown bits in ([0-9]+) samples of ([0-9]+) bits(?:, ([0-9]+) words)?$} \
+                 $line -> stage unknown samples bits words]} {
+            if {[dict exists $stages $stage]} {
+                error "measure: reset stage $stage printed twice"
+            }
+            lassign [lmap field [list $unknown $samples $bits $words] {scan $field %d}] \
+                unknown samples bits words
+            if {$samples == 0 || $bits == 0} {
+                error "measure: reset stage $stage took no sample"
+            }
+            if {$stage eq "running" && ($words eq "" || $words == 0)} {
+                error "measure: the reset test published no word after the release"
+            }
+            dict set stages $stage $unknown
+        } elseif {[regexp {^reset summary: ([0-9]+) unknown bits$} $line -> total]} {
+            if {$summary ne ""} {
+                error "measure: reset summary printed twice"
+            }
+            set summary [scan $total %d]
+        } else {
+            error "measure: garbled reset line: $line"
+        }
+    }
+    foreach stage {asserted running} {
+        if {![dict exists $stages $stage]} {
+            error "measure: reset stage $stage was not printed"
+        }
+    }
+    if {$summary eq ""} {
+        error "measure: no reset summary line, the test did not finish"
+    }
+    set unknowns [expr {[dict get $stages asserted] + [dict get $stages running]}]
+    if {$summary != $unknowns} {
+        error "measure: reset summary $summary unknown bits, but the stages hold $unknowns"
+    }
+    return $unknowns
+}
