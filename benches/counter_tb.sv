@@ -186,9 +186,11 @@ module counter_tb;
         #(10.0 * CLK_NS);
     endtask
 
-    // checks count consecutive words from publication first on: each within
-    // one count of its eight periods, none an overflow, eight Q rises apart,
-    // and the first of them timed wholly after start_ns
+    // checks count consecutive words from publication first on: each less
+    // than one count from its eight periods (a whole number of clk cycles
+    // between two sampled edges is never a count or more off), none an
+    // overflow, eight Q rises apart, and the first of them opened by a rise
+    // after start_ns
     task automatic check_words(input int first, input int count, input real ohm,
                                input real start_ns, output bit pass, output string seen);
         bit  came;
@@ -208,17 +210,19 @@ module counter_tb;
             error = word_error(k);
             if (magnitude(error) > magnitude(worst))
                 worst = error;
-            if (pub_over[k] || magnitude(error) > 1.0)
+            if (pub_over[k] || magnitude(error) >= 1.0)
                 bad = bad + 1;
             if (k > first && pub_rise[k] - pub_rise[k - 1] != 8)
                 lost = lost + 1;
         end
-        if (pub_rise[first] < 8 || rises[pub_rise[first] - 8] <= start_ns)
-            pass = 1'b0;
         if (bad > 0 || lost > 0)
             pass = 1'b0;
-        seen = $sformatf("%0d words from %0d, worst error %.3f counts, %0d off by more than one or overflowed, %0d not eight rises apart",
+        seen = $sformatf("%0d words from %0d, worst error %.3f counts, %0d a count or more off or overflowed, %0d not eight rises apart",
                          count, pub_word[first], worst, bad, lost);
+        if (pub_rise[first] < 8 || rises[pub_rise[first] - 8] <= start_ns) begin
+            pass = 1'b0;
+            seen = {seen, "; the first window opened before the release"};
+        end
     endtask
 
     // words at one sensor resistance, from a release at any level of Q
