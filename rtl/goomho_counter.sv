@@ -51,31 +51,22 @@ module goomho_counter #(
         end
     end
 
-    // Q synchroniser and edge detector
+    // Q synchroniser and edge detector: the three flip-flops reset high, so
+    // a rise needs a low of Q sampled after reset, and a Q already high at
+    // release is no edge (DR-7)
     logic q_meta, q_sync, q_last;
     always_ff @(posedge clk or negedge rst_sync) begin
         if (!rst_sync) begin
-            q_meta <= 1'b0;
-            q_sync <= 1'b0;
-            q_last <= 1'b0;
+            q_meta <= 1'b1;
+            q_sync <= 1'b1;
+            q_last <= 1'b1;
         end else begin
             q_meta <= q;
             q_sync <= q_meta;
             q_last <= q_sync;
         end
     end
-
-    // a rise counts only once a low of the synchronised Q was sampled after
-    // reset; the synchronisers reset to 0, so without this a Q already high
-    // at release would read as an edge
-    logic seen_low;
-    always_ff @(posedge clk or negedge rst_sync) begin
-        if (!rst_sync)
-            seen_low <= 1'b0;
-        else if (!q_sync)
-            seen_low <= 1'b1;
-    end
-    wire rise = q_sync & ~q_last & seen_low;
+    wire rise = q_sync & ~q_last;
 
     // window: open once a first rise is seen, closed by the eighth rise after
     // it or by a full count
