@@ -142,10 +142,13 @@ module goomho_model #(
                * sensor_tenth(ohm) - LEAK_SNK;
     endfunction
 
-    // delay and lag at slope s, never negative
+    // delay and lag at slope s, never negative; none with no slope, where
+    // ln s has no value
     function automatic real at_slope(input real s, input real fast, input real mid,
                                      input real slow);
         real d;
+        if (s <= 0.0)
+            return 0.0;
         d = line_in_log(s, S_FAST, fast, S_MID, mid, S_SLOW, slow);
         return (d > 0.0) ? d : 0.0;
     endfunction
