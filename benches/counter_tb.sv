@@ -11,6 +11,20 @@
 //   case NAME fail: what was seen
 //   summary: N cases, F failures
 //
+// Cases, in two groups run as two processes (+group=running, +group=stopped)
+//   words_100k, words_1m, words_20m   consecutive words at each resistance
+//   release_q_high, release_q_low     first word after a release a quarter
+//                                     period into a high or a low half (DR-7)
+//   reset_mid_window                  outputs at 0 at once, whole window after
+//   stop_mid_window                   Q stopped: overflow and 2^20 - 1 within
+//                                     65.5 to 65.6 ms of the window start,
+//                                     repeated 2^20 clocks apart (DR-8)
+//   restart_after_overflow            whole windows once Q runs again
+//   valid_pulse, word_held            valid one clock long; word and overflow
+//                                     change only with it
+//   stop_from_reset                   Q stopped from reset: overflow reports
+//                                     from the release on, 2^20 clocks apart
+//
 // Run by scripts/counter_bench.tcl (iverilog -g2012, vvp), which reads
 // these lines. No line holds an equals sign.
 // ============================================================================
@@ -21,13 +35,13 @@ module counter_tb;
     // ------------------------------------------------------------------------
     // Parameters
     // ------------------------------------------------------------------------
-    localparam real CLK_NS    = 62.5;              // 16 MHz
-    localparam real PHASE_NS  = 17.3;              // first clk rise, fixed phase to Q
-    localparam int  WIDTH     = 20;
-    localparam real FULL_NS   = 1048576.0 * CLK_NS;  // 2^20 clocks, 65.536 ms
-    localparam real OVER_MIN  = 65.5e6;            // first overflow after the window
-    localparam real OVER_MAX  = 65.6e6;            // start or the release, ns
-    localparam real LIMIT_NS  = 1.0e9;             // whole run, else no summary
+    localparam real CLK_NS   = 62.5;                 // 16 MHz
+    localparam real PHASE_NS = 17.3;                 // first clk rise, fixed phase to Q
+    localparam int  WIDTH    = 20;
+    localparam real FULL_NS  = 1048576.0 * CLK_NS;   // 2^20 clocks, 65.536 ms
+    localparam real OVER_MIN = 65.5e6;               // first overflow report after the
+    localparam real OVER_MAX = 65.6e6;               // window start or the release, ns
+    localparam real LIMIT_NS = 1.0e9;                // whole run, else no summary
 
     localparam logic [WIDTH-1:0] FULL = '1;
 
@@ -189,8 +203,8 @@ module counter_tb;
     // checks count consecutive words from publication first on: each less
     // than one count from its eight periods (a whole number of clk cycles
     // between two sampled edges is never a count or more off), none an
-    // overflow, eight Q rises apart, and the first of them opened by a rise
-    // after start_ns
+    // overflow, eight Q rises apart, and the eight periods before the first
+    // of them all after start_ns
     task automatic check_words(input int first, input int count, input real ohm,
                                input real start_ns, output bit pass, output string seen);
         bit  came;
@@ -221,7 +235,7 @@ module counter_tb;
                          count, pub_word[first], worst, bad, lost);
         if (pub_rise[first] < 8 || rises[pub_rise[first] - 8] <= start_ns) begin
             pass = 1'b0;
-            seen = {seen, "; the first window opened before the release"};
+            seen = {seen, "; the eight periods before the first word begin before the release"};
         end
     endtask
 

@@ -64,12 +64,9 @@ proc finish {channel folder name} {
     return $text
 }
 
-proc echo_lines {text pattern} {
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            puts $line
-        }
-    }
+# Lines of text that match pattern.
+proc lines_of {text pattern} {
+    return [lsearch -all -inline -regexp [split $text \n] $pattern]
 }
 
 proc main {} {
@@ -84,23 +81,34 @@ proc main {} {
     }
     dict set runs counter_reset [start $reset]
     set logs [dict create]
+    set failed {}
     dict for {name channel} $runs {
-        dict set logs $name [finish $channel $folder $name]
+        if {[catch {finish $channel $folder $name} text]} {
+            lappend failed $text
+        } else {
+            dict set logs $name $text
+        }
+    }
+    if {[llength $failed] > 0} {
+        error [join $failed \n]
     }
 
+    # every log is read before anything is printed
     set failures 0
+    set lines {}
     dict for {group cases} $measure::counter_cases {
         set text [dict get $logs counter_$group]
-        echo_lines $text {^(case|summary)}
         if {[catch {measure::counter_failures $text $cases} count]} {
             error "group $group: $count"
         }
         incr failures $count
+        lappend lines {*}[lines_of $text {^(case|summary)}]
     }
     set text [dict get $logs counter_reset]
-    echo_lines $text {^reset}
     set unknowns [measure::reset_unknowns $text]
+    lappend lines {*}[lines_of $text {^reset}]
 
+    puts [join $lines \n]
     puts "failures = $failures"
     puts "reset_unknowns = $unknowns"
 }
