@@ -24,7 +24,8 @@
 //   Tfall = (Cf (xtop - xbot) - Qsrc) / If         (Q low)
 //   Trise = (Cf (xtop - xbot) + Qsnk) / Ir         (Q high)
 //
-// d(s) and g(s) are read at three slopes and interpolated in ln s; V(SENSE)
+// d(s) and g(s) are read at three slopes and interpolated in ln s, carried
+// on beyond the ends; V(SENSE)
 // and the mirror ratios are read at three resistances and interpolated in
 // ln R, held beyond the ends. A noise voltage drawn at each trip, with rms
 // TRIP_NOISE_V referred to VINT, gives the period jitter. With no sensor
@@ -142,12 +143,15 @@ module goomho_model #(
                * sensor_tenth(ohm) - LEAK_SNK;
     endfunction
 
-    // delay and lag at slope s, never negative
+    // delay and lag at slope s; none with no slope, where ln s has no value.
+    // A delay may be negative: it runs from the trip point of the block
+    // bench, so it also holds what moves the trip in the loop (the VCM
+    // divider's current through the reference pins)
     function automatic real at_slope(input real s, input real fast, input real mid,
                                      input real slow);
-        real d;
-        d = line_in_log(s, S_FAST, fast, S_MID, mid, S_SLOW, slow);
-        return (d > 0.0) ? d : 0.0;
+        if (s <= 0.0)
+            return 0.0;
+        return line_in_log(s, S_FAST, fast, S_MID, mid, S_SLOW, slow);
     endfunction
 
     // turning points of the integrated charge, as a voltage on Cf
