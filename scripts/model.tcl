@@ -19,10 +19,10 @@ namespace eval model {
 # Decks
 # ----------------------------------------------------------------------------
 
-# Names of the subcircuits that a netlist defines.
+# Names of the subcircuits that a netlist or cell file defines.
 proc model::subcircuits {path} {
     if {![file readable $path]} {
-        error "model: no netlist $path"
+        error "model: no file $path"
     }
     set handle [open $path r]
     set names {}

@@ -1,0 +1,2 @@
+* model test header
+.temp 27

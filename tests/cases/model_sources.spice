@@ -1,0 +1,2 @@
+* model test sources: no subcircuit
+V1 A 0 1
