@@ -95,7 +95,7 @@ FAULT := mirror_two_source_units
 model_fault:
 	@rm -rf build/model_fault; mkdir -p build/model_fault build/runs
 	@git archive HEAD | tar -x -C build/model_fault
-	@cd build/model_fault && patch -s -p1 < tests/faults/$(FAULT).patch && $(MAKE) --no-print-directory layout > /dev/null
+	@cd build/model_fault && patch -s -p1 < tests/faults/$(FAULT).patch && mkdir -p build/runs && $(MAKE) --no-print-directory layout > /dev/null
 	@signoff sim $(CONFIG) model --corner tt -j 1 --out build/runs/model.clean > build/runs/model.clean.log 2>&1 || \
 	    { cat build/runs/model.clean.log; exit 1; }
 	@cd build/model_fault && signoff sim $(CONFIG) model --corner tt -j 1 --out build/runs/model.fault > build/runs/model.fault.log 2>&1 || \
@@ -109,6 +109,12 @@ model_fault:
 	       build/model_fault/build/runs/model.fault/spec/model/tt/command.log || exit 1; } > doc/model_fault.md.new
 	@mv doc/model_fault.md.new doc/model_fault.md
 	@cat doc/model_fault.md
+
+# the datasheet's plots in doc/plots/, from the last make signoff
+# (build/signoff/goomho) and make sweep (build/sweep)
+plots:
+	tclsh scripts/plots.tcl build/signoff/goomho build/sweep \
+	    "make plots (scripts/plots.tcl), from make signoff and make sweep on $$(git rev-parse --short HEAD)"
 
 test:
 	tclsh tests/all.tcl
