@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/goomho.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc sim blocks crossings halfstep test layout layout_png signoff check clean
+.PHONY: osc sim blocks crossings halfstep test flow layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
 WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch sensor
@@ -70,6 +70,11 @@ halfstep: layout
 
 test:
 	tclsh tests/all.tcl
+
+# the counter through the stock OpenROAD flow, in build/flow: route
+# violations and slack at the slow and fast corners with a 5 % derate
+flow:
+	tclsh scripts/flow_bench.tcl
 
 # goomho_core drawn by Magic from the kit's generators, in build/layout/
 PDK_ROOT ?= /opt/pdk
