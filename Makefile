@@ -4,9 +4,14 @@
 BENCH  ?= osc
 CORNER ?= tt
 CONFIG := signoff/goomho.toml
+
+# the kit and the OpenROAD flow, where the machine image puts them; the
+# benches that signoff starts read them from the environment
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc sim counter blocks crossings halfstep test layout layout_png signoff check clean
+.PHONY: osc sim counter flow blocks crossings halfstep sweep model_fault plots test layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
 WHOLE_BENCHES := osc linearity linearity_high power supply startup mismatch sensor
@@ -119,8 +124,12 @@ plots:
 test:
 	tclsh tests/all.tcl
 
+# the counter through the stock OpenROAD flow, in build/flow: route
+# violations and slack at the slow and fast corners with a 5 % derate
+flow:
+	tclsh scripts/flow_bench.tcl
+
 # goomho_core drawn by Magic from the kit's generators, in build/layout/
-PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
