@@ -292,3 +292,50 @@ and third stages at slow ramps. Linearity of the whole circuit with the
 extracted core reads 0.46 % at tt (linearity bench), against 0.31 % with
 the first-cut comparator: within the 2 % row, so it was kept for its
 matching.
+
+34. Short first window after a reset released with Q high
+---------------------------------------------------------
+The first counter reset its Q synchroniser to 0 and set a flag on the
+first low it sampled, which was that reset value. With Q high at release
+a false rise appeared three clocks later and the first word came on the
+eighth rise, short by the part of a period already gone: 130 counts
+short at 1 MOhm released a quarter period into a high half (counter
+bench, release_q_high, Icarus). This is the failing case of DR-7. The
+three synchroniser flip-flops now reset high, so a rise needs a low of Q
+sampled after release; the bench holds the first word to a whole window.
+
+35. Model: Q toggled in zero time with an open sensor
+-----------------------------------------------------
+With the sensor open the model's slope is zero, and the delay and lag
+were interpolated at ln 0. With delays that grow toward slow slopes that
+gave an infinite delay, a turning point of NaN, and a half period that
+ended at once, so Q toggled when the sensor opened and, with such delays
+on both comparators, the simulation hung in a zero-time loop (model with
+delays of 50, 100 and 400 ns, set_sensor(0), Icarus). A slope of zero now
+has no delay or lag, and Q holds its level.
+
+36. Model: negative loop delays clamped to zero
+-----------------------------------------------
+The first model held every delay at zero or above. The model bench reads
+the delay from the trip point of the block bench, and at the 20 MOhm
+slope the loop trips up to 0.3 mV before it (delay -25 ns at VH and
+-254 ns at VL, tt), because the VCM divider draws 167 nA through each
+1 kOhm reference pin in the whole circuit and not on the trip bench. The
+clamp would have dropped that part of the window. The model takes the
+delay as measured, sign included.
+
+37. Counter clock edge lost in the flow's constraints
+-----------------------------------------------------
+The first SDC held both set_drive and set_input_transition on the clock
+and inputs; OpenSTA's set_drive replaces the transition, so the ports had
+0 ns edges and the clock latency at the slow corner read 0.49 ns instead
+of 0.91 ns (flow bench). The constraints give the 1 ns edge alone; 100
+ohm on a 20 fF pin adds about 2 ps.
+
+38. The stock flow passes with route violations left
+----------------------------------------------------
+With the detailed router stopped after its first iteration, 87
+violations remained and the flow's make still exited 0 (flow bench,
+exploratory run). The bench reads the router's last count from its log
+and requires it to match the entries of its violation report, rather
+than trusting the exit code.
