@@ -816,3 +816,232 @@ proc measure::edge_count {rows level {start 0.0} {column 1}} {
     return [expr {[llength [crossings $rows $level rise $start $column]]
                   + [llength [crossings $rows $level fall $start $column]]}]
 }
+
+# ----------------------------------------------------------------------------
+# Jitter from .noise
+# ----------------------------------------------------------------------------
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+}
+
+# Spectrum from a .noise wrdata file: a list of {frequency density}, the
+# density (V or A per root hertz) from the given column. Frequencies must
+# rise and densities must be positive.
+proc measure::read_spectrum {path {column 1}} {
+    set spectrum {}
+    foreach row [read_table $path [expr {$column + 1}]] {
+        set frequency [lindex $row 0]
+        set density [lindex $row $column]
+        if {$frequency <= 0 || $density <= 0} {
+            error "measure: $path: frequency $frequency, density $density"
+        }
+        if {[llength $spectrum] > 0 && $frequency <= [lindex $spectrum end 0]} {
+            error "measure: $path: frequencies do not rise at $frequency"
+        }
+        lappend spectrum [list $frequency $density]
+    }
+    return $spectrum
+}
+
+# Power density at a frequency inside the spectrum, by a power law between
+# the two neighbouring points.
+proc measure::spectrum_psd {spectrum frequency} {
+    set low 0
+    set high [expr {[llength $spectrum] - 1}]
+    if {$frequency < [lindex $spectrum $low 0] || $frequency > [lindex $spectrum $high 0]} {
+        error "measure: $frequency Hz lies outside the spectrum"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $spectrum $middle 0] <= $frequency} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lindex $spectrum $low] f0 d0
+    lassign [lindex $spectrum $high] f1 d1
+    set slope [expr {2.0 * log($d1 / $d0) / log($f1 / $f0)}]
+    return [expr {$d0 * $d0 * pow($frequency / $f0, $slope)}]
+}
+
+# Integral of the power density times weight(f) from f_low to the end of
+# the spectrum, by the midpoint rule on steps of 1 % of f, held to at most
+# fine_step below fine_until so that a weight that ripples there is
+# followed. weight is a command prefix called with the frequency.
+proc measure::weighted_power {spectrum f_low weight {fine_step Inf} {fine_until 0.0}} {
+    if {[llength $spectrum] < 2} {
+        error "measure: a spectrum needs two points or more"
+    }
+    set f_end [lindex $spectrum end 0]
+    if {![finite $f_low] || $f_low < [lindex $spectrum 0 0] || $f_low >= $f_end} {
+        error "measure: lower frequency $f_low Hz lies outside the spectrum"
+    }
+    set total 0.0
+    set frequency $f_low
+    while {$frequency < $f_end} {
+        set step [expr {0.01 * $frequency}]
+        if {$frequency < $fine_until && $step > $fine_step} {
+            set step $fine_step
+        }
+        set step [expr {min($step, $f_end - $frequency)}]
+        set middle [expr {$frequency + 0.5 * $step}]
+        set total [expr {$total + [spectrum_psd $spectrum $middle] * [{*}$weight $middle] * $step}]
+        set frequency [expr {$frequency + $step}]
+    }
+    return $total
+}
+
+# A decision taken over the comparator's delay at the slope: one pole with
+# the noise bandwidth of an average over that delay, 1/(2 delay).
+proc measure::decision_weight {delay frequency} {
+    set x [expr {acos(-1.0) * $frequency * $delay}]
+    return [expr {1.0 / (1.0 + $x * $x)}]
+}
+
+# Rms noise at a decision, from the density referred to VINT.
+proc measure::decision_noise_v {spectrum f_low delay} {
+    if {![finite $delay] || $delay <= 0} {
+        error "measure: decision delay $delay s is not positive"
+    }
+    return [expr {sqrt([weighted_power $spectrum $f_low [list measure::decision_weight $delay]])}]
+}
+
+# |W(f)|^2 of a window of length T that integrates a current into charge:
+# (sin(pi f T) / (pi f))^2, and its mean over a ripple beyond 50 / T.
+proc measure::window_weight {window frequency} {
+    set pi [expr {acos(-1.0)}]
+    if {$frequency * $window < 50.0} {
+        set ripple [expr {sin($pi * $frequency * $window) / ($pi * $frequency)}]
+        return [expr {$ripple * $ripple}]
+    }
+    return [expr {0.5 / ($pi * $frequency * $pi * $frequency)}]
+}
+
+# Rms charge that a current noise integrates over a window, in coulomb.
+proc measure::window_charge_c {spectrum f_low window} {
+    if {![finite $window] || $window <= 0} {
+        error "measure: window $window s is not positive"
+    }
+    set power [weighted_power $spectrum $f_low [list measure::window_weight $window] \
+        [expr {0.05 / $window}] [expr {50.0 / $window}]]
+    return [expr {sqrt($power)}]
+}
+
+# Mean power density of two spectra on the same frequencies, as a spectrum.
+proc measure::mean_spectrum {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure: the spectra differ in length"
+    }
+    set result {}
+    foreach a $first b $second {
+        lassign $a f0 d0
+        lassign $b f1 d1
+        if {abs($f1 - $f0) > 1e-6 * $f0} {
+            error "measure: the spectra differ in frequency at $f0 Hz"
+        }
+        lappend result [list $f0 [expr {sqrt(0.5 * ($d0 * $d0 + $d1 * $d1))}]]
+    }
+    return $result
+}
+
+# Rms noise at each trip, referred to VINT, that gives a window of periods
+# the variance of the estimate. A window from one bottom turning point to
+# the one periods later moves by twice each top (H) and each inner bottom
+# (L) and once each end, over the slope; charge noise over the window moves
+# it by charge over Cf, as a voltage. The model draws the same rms at every
+# trip, so it counts 8 periods - 2 equal terms.
+proc measure::trip_noise_v {high_v low_v charge_c cf_f periods} {
+    foreach value [list $high_v $low_v $charge_c] {
+        if {![finite $value] || $value < 0} {
+            error "measure: noise figure $value is not a magnitude"
+        }
+    }
+    if {![finite $cf_f] || $cf_f <= 0} {
+        error "measure: Cf $cf_f F is not positive"
+    }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "measure: $periods is not a count of periods"
+    }
+    set charge_v [expr {$charge_c / $cf_f}]
+    set variance [expr {4.0 * $periods * $high_v * $high_v
+                        + (4.0 * $periods - 2.0) * $low_v * $low_v
+                        + $charge_v * $charge_v}]
+    return [expr {sqrt($variance / (8.0 * $periods - 2.0))}]
+}
+
+# Rms of a window of periods that trip noise alone gives, in seconds.
+proc measure::window_jitter_s {trip_noise_v slope periods} {
+    if {![finite $slope] || $slope <= 0} {
+        error "measure: slope $slope V/s is not positive"
+    }
+    return [expr {sqrt(8.0 * $periods - 2.0) * $trip_noise_v / $slope}]
+}
+
+# Words that the jitter bench printed, one "word N" line each, checked
+# against the count it was asked for. Any other line but the simulator's
+# closing note fails.
+proc measure::read_words {path count} {
+    if {![file readable $path]} {
+        error "measure: no word list $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set words {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {*$finish called*} $line]} {
+            continue
+        }
+        if {![regexp {^word ([0-9]+)$} $line -> word]} {
+            error "measure: $path: not a word: $line"
+        }
+        lappend words [scan $word %d]
+    }
+    if {[llength $words] != $count} {
+        error "measure: $path holds [llength $words] words, not $count"
+    }
+    return $words
+}
+
+# Mean, rms deviation and effective bits log2(mean / rms) of a list of
+# words.
+proc measure::effective_bits {words} {
+    set count [llength $words]
+    if {$count < 2} {
+        error "measure: effective bits need two words or more"
+    }
+    set sum 0.0
+    foreach word $words {
+        if {![finite $word] || $word <= 0} {
+            error "measure: word $word is not positive"
+        }
+        set sum [expr {$sum + $word}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach word $words {
+        set squares [expr {$squares + ($word - $mean) * ($word - $mean)}]
+    }
+    set rms [expr {sqrt($squares / $count)}]
+    if {$rms == 0} {
+        error "measure: the words do not spread, no noise reached them"
+    }
+    return [dict create mean $mean rms $rms bits [expr {log($mean / $rms) / log(2.0)}]]
+}
+
+# Thermal noise at a resistor against 4kTR. The resistor is fed through a
+# noiseless feed resistor, and gain is the voltage gain from the feed.
+proc measure::thermal_ratio {density gain feed_ohm temp_c} {
+    variable boltzmann
+    if {![finite $gain] || $gain <= 0 || $gain >= 1} {
+        error "measure: feed gain $gain is not between 0 and 1"
+    }
+    if {![finite $density] || $density < 0} {
+        error "measure: noise density $density is not a magnitude"
+    }
+    set resistance [expr {$feed_ohm * $gain / (1.0 - $gain)}]
+    set expected [expr {sqrt(4.0 * $boltzmann * ($temp_c + 273.15) * $resistance)}]
+    return [expr {$density / $expected}]
+}
