@@ -339,3 +339,13 @@ violations remained and the flow's make still exited 0 (flow bench,
 exploratory run). The bench reads the router's last count from its log
 and requires it to match the entries of its violation report, rather
 than trusting the exit code.
+
+39. The test run passed with test files stopped at an error
+-----------------------------------------------------------
+A merge dropped one closing brace in scripts/measure.tcl, so every test
+file that sources it stopped at its first line with "missing
+close-brace". tests/all.tcl counted only the 19 tests that ran and
+exited 0, because it read the counts of tests run and not whether every
+file ran. It now takes tcltest's own answer, which is true where a test
+file stopped with an error, and fails on it; a test file with an
+unbalanced procedure was run once to see it fail.

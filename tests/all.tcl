@@ -22,8 +22,13 @@ proc tcltest::cleanupTestsHook {} {
 set total_passed 0
 set total_failed 0
 set total_skipped 0
-runAllTests
+# runAllTests answers 1 where a test failed or a test file stopped with an
+# error, which leaves the rest of that file's tests unrun
+set troubled [runAllTests]
 puts "tests: $total_passed passed, $total_failed failed"
-if {$total_failed > 0 || $total_skipped > 0 || $total_passed == 0} {
+if {$troubled} {
+    puts "tests: a test file stopped with an error or held a failure"
+}
+if {$troubled || $total_failed > 0 || $total_skipped > 0 || $total_passed == 0} {
     exit 1
 }
