@@ -1,8 +1,17 @@
 Goomho datasheet
 ================
 
-1. Description
---------------
+Every figure in this datasheet names its run and its view. Unless a
+section says otherwise, "sign-off" is `make signoff` on commit 1e4932d:
+the whole circuit with the drawn core extracted (capacitance only) and the
+bias, V-to-I buffer, comparators and latch on the schematic with
+estimated wire loads; block benches named as such run the schematic
+cells. Model figures are marked as the model's. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+1. Description and block diagram
+--------------------------------
 
 Goomho converts the resistance of a conductive-polymer gas sensor of
 100 kOhm to 20 MOhm into the period of a square wave. A V-to-I buffer
@@ -19,6 +28,28 @@ and return no charge to VG when it is switched back. The period is
 where dH and dL are the loop delays at the two thresholds. The law
 16 Cf R is 32 ps/ohm, 3.2 us at 100 kOhm and 640 us at 20 MOhm. The
 macro runs from 1.62 to 1.98 V over 0 to 70 C on SKY130 1.8 V devices.
+
+The blocks and their signals are drawn below. The counter is logic on
+the MCU side of Q.
+
+::
+
+    VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
+                         | Is (follower drain, ID)
+                         v
+      [mirror: PMOS LV cascode 10:1:1, replica cascode bias] --Is/10--> [NMOS 1:1]
+                         | source Is/10                                  | sink Is/10
+          [steer: PMOS switch, idle into VINT]        [steer: NMOS switch, idle into VINT]
+                         +--------------------> VG <----------------------+
+                                                |
+                     VH, VL -> [divider: VCM = 0.9 V, 1.2 MOhm a side]
+                                                v
+                                   [integrator: OTA, Cf = 2 pF] -> VINT
+        VINT > VH -> [comparator H] -> R --+
+        VINT < VL -> [comparator L] -> S --+-> [NOR SR latch] -> Q, QN -> steer, pins
+                                                                  |
+                         clk 16 MHz, rst_n -> [counter: 2-flop sync, 8 periods]
+                                                                  -> word, valid, overflow
 
 2. Pins
 -------
@@ -38,39 +69,64 @@ SENSE   analog     0.5 V           sensor R to VSS with 5 pF across
 Q, QN   output     CMOS levels     20 fF each, plus a counter input on Q
 ======  =========  ==============  ==========================================
 
+The counter's pins are listed in section 7.
+
 3. Electrical characteristics
 -----------------------------
 
-The figures below come from `make signoff` on commit d7c576b: the whole
-circuit with the drawn core extracted (capacitance only) and the bias,
-V-to-I buffer, comparators and latch on the schematic with estimated wire
-loads. The phase margins are AC runs of the schematic blocks. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
-Leakage is taken at 70 C at every corner.
+Every row of the specification is listed below with its figure at each
+corner, its view and its run. The analog rows are whole-circuit runs
+with the core extracted unless the view says otherwise; the phase
+margins are AC runs of the schematic blocks, and leakage is taken at
+70 C at every corner with the schematic mirror, switches and integrator,
+whose pieces of VG only the schematic keeps apart. The logic rows run
+once, as the limits say, and the enob row comes from the jitter bench
+(`signoff sim signoff/goomho.toml jitter` at each corner on commit
+240af5e).
 
-======================================  =======  =======  =======  ============
-Figure                                  tt       ss_cold  ff_hot   Limit
-======================================  =======  =======  =======  ============
-Period at 1 MOhm (us)                   32.33    36.42    28.48    25.6 to 38.4
-Linearity, 100k to 20M (% of reading)   0.291    0.315    0.263    2 max
-Gain against 32 ps/ohm (%)              -0.11    +12.47   -12.06   +-20
-Gain, 40 mismatch samples, lowest (%)   -2.57    +9.71    -14.21   -17 min
-Gain, 40 mismatch samples, highest (%)  +1.81    +14.56   -10.29   +17 max
-Analog power at 100 kOhm (uW)           26.48                      40 max
-Period shift over 1.62 to 1.98 V (%)    0.058    0.137    0.041    1 max
-V-to-I phase margin, 100 kOhm (deg)     89.9     91.3     87.7     55 min
-V-to-I phase margin, 20 MOhm (deg)      68.6     72.5     63.8     55 min
-Integrator phase margin (deg)           79.1     83.9     73.6     55 min
-Fourth period after the ramp (%)        0.0010   0.0001   0.0004   1 max
-Leakage into VG at 70 C (pA)            1.94     1.76     2.12     25 max
-Linearity, 20M to 100M (%, stretch)     0.148                      5 max
-======================================  =======  =======  =======  ============
+=========================================  ========  ========  ========  ============  ===================
+Row and figure                             tt        ss_cold   ff_hot    Limit         View
+=========================================  ========  ========  ========  ============  ===================
+function, period at 1 MOhm (us)            32.33     36.42     28.48     25.6 to 38.4  core extracted
+linearity, 100k to 20M (% of reading)      0.291     0.315     0.263     2 max         core extracted
+gain against 32 ps/ohm (%)                 -0.11     +12.47    -12.06    +-20          core extracted
+gain_mismatch, 40 samples, lowest (%)      -2.57     +9.71     -14.21    -20 min       core extracted
+gain_mismatch, 40 samples, highest (%)     +1.81     +14.56    -10.29    +20 max       core extracted
+power at 100 kOhm (uW)                     26.48                         40 max        core extracted
+supply, period shift 1.62 to 1.98 V (%)    0.058     0.137     0.041     1 max         core extracted
+pm_vtoi_100k (deg)                         89.9      91.3      87.7      55 min        schematic
+pm_vtoi_20m (deg)                          68.6      72.5      63.8      55 min        schematic
+pm_integrator (deg)                        79.1      83.9      73.6      55 min        schematic
+startup, fourth period (%)                 0.0010    0.0001    0.0004    1 max         core extracted
+leakage into VG at 70 C (pA)               1.94      1.76      2.12      25 max        schematic blocks
+model, agreement at 1 MOhm (%)             0.064     0.096     0.097     2 max         model against core
+                                                                                       extracted
+counter, bench failures                    0                             0             RTL, Icarus
+counter_reset, unknown output bits         0                             0             RTL, Icarus
+flow_violations                            0                             0             routed counter
+flow setup slack, slow corner (ns)         4.215                         0 min         routed counter
+flow hold slack, slow corner (ns)          0.228                         0 min         routed counter
+flow setup slack, fast corner (ns)         4.649                         0 min         routed counter
+flow hold slack, fast corner (ns)          0.102                         0 min         routed counter
+linearity_high, 20M to 100M (%, stretch)   0.148                         5 max         core extracted
+enob at 1 MOhm (bits, stretch)             10.99     11.15     10.79     12 min        model, .noise
+                                                                                       estimate
+=========================================  ========  ========  ========  ============  ===================
+
+The function row at tt is the row function_typical. The project row
+gain_mismatch_margin holds the same 40 samples within 17 % (worst
++14.56 % at ss_cold, sample 23), and the project rows on sensor faults
+are in section 5. The logic rows are one run each; the flow's slow and
+fast corners are the standard cells' ss_100C_1v60 and ff_n40C_1v95, each
+with a 5 % derate (section 7). The stretch row enob is not met; section 8
+gives the estimate and the attempts.
 
 The typical gain lies 0.11 % below the law of 32 ps/ohm, so the corners
 read nearly the same against the simulated typical: +12.59 % at ss_cold
-and -11.96 % at ff_hot. The Cf corner (1.763 pF and 2.247 pF against
-1.998 pF) sets most of the corner spread.
+and -11.96 % at ff_hot. The Cf corner sets most of the corner spread: the
+MIM units alone give 1.998, 2.247 and 1.763 pF at tt, ss_cold and
+ff_hot (mismatch bench), and with the extracted wiring between VG and
+VINT 2.022, 2.269 and 1.788 pF (model bench).
 
 The mismatch rows run the whole circuit at 100 kOhm, 1 MOhm and 20 MOhm
 for each of 40 fixed-seed samples and fit the same line as the gain row.
@@ -78,7 +134,7 @@ The locked row holds every sample within 20 %, and the project row
 gain_mismatch_margin within 17 %, which leaves 3 points for wiring beyond
 the drawn core. The same run prints the block figures of each sample,
 read off the 20 MOhm run. Their spread over the 40 samples is listed
-below (one sigma).
+below (one sigma, sign-off).
 
 =====================================  =======  =======  =======
 Block figure (mismatch bench)          tt       ss_cold  ff_hot
@@ -96,13 +152,41 @@ rate and Cf, against V(SENSE)/10R. Cf comes from a second integrator in
 the same deck, because the oscillating circuit has no operating point for
 an AC run; MIM units vary with the corner far more than between samples.
 
-4. Sensor faults
+4. Plots
+--------
+
+The plots below are drawn by scripts/plots.tcl (`make plots`) from
+sign-off (commit 1e4932d) and from `make sweep` (section 6); each names
+its run in its lower right corner.
+
+.. image:: plots/period.png
+   :width: 80 %
+
+Period against sensor resistance at tt: the transistors at the six
+points of the linearity bench (core extracted), the line fitted to them,
+T = 303.8 ns + 31.96 ps/ohm x R, and the model fitted at tt from 100 kOhm
+to 100 MOhm.
+
+.. image:: plots/linearity.png
+   :width: 80 %
+
+Error against each corner's own fitted line, core extracted (linearity
+bench). The largest is 0.315 % at 300 kOhm, ss_cold.
+
+.. image:: plots/mismatch.png
+   :width: 80 %
+
+Gain against 16 Cf R of the 40 mismatch samples at each corner, core
+extracted (mismatch bench, bins of 0.5 %). The corners sit apart by the
+Cf corner; the spread within a corner is about 1 % sigma.
+
+5. Sensor faults
 ----------------
 
 A current limit in the V-to-I buffer holds Is near 16 uA, so a low or
 shorted sensor always reads shorter than any sensor in range, and an open
 sensor stops Q. The sensor bench sweeps from 100 kOhm down to SENSE
-shorted through 1 ohm; the figures are from the same sign-off run.
+shorted through 1 ohm; the figures are from sign-off.
 
 ==============================  =======  =======  =======  ===========
 Figure (sensor benches)         tt       ss_cold  ff_hot   Limit
@@ -121,10 +205,284 @@ Supply current, open (uA)       7.88     7.42     8.49     10 max
 Firmware reads each fault as follows. A period shorter than 80 % of the
 shortest in-range period at the slow corner means a low or shorted
 sensor; the period clamps near 1.1 to 1.7 us. An open sensor leaves Q
-still, with the supply current near its idle value; the counter is meant
-to report it as an overflow word every 65.5 ms.
+still, with the supply current near its idle value; the counter reports it as an overflow word every 65.5 ms; the counter bench
+shows that it does (section 7).
 
-5. Blocks
+6. Real-number model
+--------------------
+
+model/goomho_model.sv is a real-number SystemVerilog model of the
+oscillator that runs in Icarus. With Q low the source current flows into
+VG and VINT falls; with Q high the sink current is drawn from VG and VINT
+rises. Its equations are:
+
+::
+
+    If = rsrc(R) V(SENSE)(R) / (10 R) + Lsrc     sf = If / Cf   (Q low)
+    Ir = rsnk(R) V(SENSE)(R) / (10 R) - Lsnk     sr = Ir / Cf   (Q high)
+
+    xtop = VH' + sr (dH(sr) + g(sr))      xbot = VL' - sf (dL(sf) + g(sf))
+
+    Tfall = (Cf (xtop - xbot) - Qsrc) / If
+    Trise = (Cf (xtop - xbot) + Qsnk) / Ir
+
+x is the charge on Cf as a voltage, which turns round beyond each trip
+point VH', VL' by the slope times the loop delay d (trip to the source
+switch gate at mid supply) and the integrator lag g (VINT behind the
+charge). L is the signed leakage into VG of each latch state, and Q the
+charge that the switch edge puts into VG. V(SENSE), the mirror ratios
+rsrc and rsnk (each against Is/10) are read at 100 kOhm, 1 MOhm and
+20 MOhm and interpolated in ln R; the delays and lag at the three slopes
+of those resistances, in ln s. With the design values (Cf = 2 pF, trips
+at 1.1 and 0.7 V, exact mirrors, no delay, leakage or charge) the model
+gives 16 Cf R.
+
+The bench `model` (scripts/model_bench.tcl) simulates at each corner,
+through the corner's header and netlist, every figure that the model
+takes: V(SENSE) and the steered current of each latch state at three
+resistances with the integrator held in DC feedback (benches/
+model_dc.spice, core extracted); the leakage of the off switch and the
+integrator input in each latch state at the corner's temperature
+(model_leak.spice, schematic blocks, since only they keep the pieces of
+VG apart); both trip points on a 1.25 mV/us ramp (trip.spice,
+schematic comparators); Cf from an AC run of the extracted core
+(model_cf.spice); the loop delay, lag and switch charge at the three
+slopes in the whole loop (model_chain.spice, core extracted); and the
+whole circuit at 1 MOhm (osc.spice). It fits the parameters, runs the
+model at 1 MOhm in Icarus and prints ``|Tm - Tt| / Tt``. The parameters at
+each corner are listed below (sign-off).
+
+=============================  ========  ========  ========
+Model parameter                tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+Cf (pF)                        2.0224    2.2685    1.7877
+VH' (V)                        1.09990   1.10002   1.09944
+VL' (V)                        0.70012   0.69999   0.70061
+V(SENSE) at 1 MOhm (V)         0.50046   0.50047   0.50045
+rsrc at 100k / 1M / 20M        0.9999 /  0.9999 /  1.0000 /
+                               1.0000 /  1.0000 /  1.0001 /
+                               1.0013    1.0008    1.0019
+rsnk at 100k / 1M / 20M        1.0010 /  1.0005 /  1.0012 /
+                               1.0013 /  1.0011 /  1.0014 /
+                               1.0029    1.0025    1.0035
+dH at 100k / 1M / 20M (ns)     27.7 /    31.8 /    24.6 /
+                               41.5 /    43.7 /    46.3 /
+                               -31.0     -24.7     -2.7
+dL at 100k / 1M / 20M (ns)     28.8 /    33.0 /    25.2 /
+                               34.8 /    41.2 /    25.1 /
+                               -253.8    -255.9    -142.9
+lag at 100k / 1M / 20M (ns)    43.5 /    48.6 /    40.5 /
+                               42.2 /    47.4 /    39.2 /
+                               55.7      67.9      50.3
+Lsrc, Lsnk (pA)                -0.90,    -0.90,    -0.97,
+                               +0.90     +0.72     +1.15
+Qsrc, Qsnk (fC)                +3.90,    +2.19,    +5.40,
+                               -11.00    -8.69     -10.57
+Model period at 1 MOhm (us)    32.314    36.390    28.454
+Whole circuit at 1 MOhm (us)   32.335    36.425    28.482
+Agreement (%)                  0.064     0.096     0.097
+=============================  ========  ========  ========
+
+The negative delays at the 20 MOhm slope are real: the delay runs from
+the trip point of the comparator bench, and in the whole circuit the VCM
+divider draws 167 nA through each 1 kOhm reference pin, which moves the
+trip in the loop by up to 0.3 mV (failures, entry 36). The leakage at the
+corner's temperature is about 0.9 pA each way, the size of ngspice's
+junction gmin of 1 pS across 0.9 V, so the simulator sets its floor; the
+leakage row at 70 C reads 1.8 to 2.1 pA for both switches together.
+
+Long sweeps run on the model, never in place of a transistor row. `make
+sweep` runs the model bench at each corner and then the model from
+100 kOhm to 100 MOhm in 61 points (doc/model_sweep.md, model figures,
+parameters fitted with the core extracted):
+
+=========  ======  ==========================  ======  ============  ==================================
+Corner     Points  Largest error against line  At      Gain vs law   Period at 100k, 1M, 10M, 100M (us)
+=========  ======  ==========================  ======  ============  ==================================
+tt         61      -0.2941 %                   100k    -0.168 %      3.4882, 32.314, 319.42, 3199.5
+ss_cold    61      -0.2615 %                   100k    +12.461 %     3.9297, 36.39, 359.88, 3603.7
+ff_hot     61      -0.3278 %                   100k    -12.123 %     3.0782, 28.454, 281.16, 2815.3
+=========  ======  ==========================  ======  ============  ==================================
+
+The model's largest error against its own line is at 100 kOhm at every
+corner, as on the transistors (0.110 to 0.136 % there, and 0.263 to
+0.315 % at worst over 100 kOhm to 20 MOhm, sign-off); from 20 to
+100 MOhm the model carries the 20 MOhm delays and ratios on, so its
+figures there are an extrapolation of the block runs. No sweep point
+failed.
+
+The planted fault that draws the source output with two mirror units
+moves the model's figures as expected (`make model_fault`,
+doc/model_fault.md, tt): rsrc reads 2.222 and rsnk 1.113 at 1 MOhm,
+since one of the ten input units now serves the source output, and the
+model's period falls from 32.314 to 21.927 us against 21.917 us for the
+whole circuit, an agreement of 0.044 %.
+
+7. Counter
+----------
+
+rtl/goomho_counter.sv turns eight Q periods into a word for the MCU. Its
+ports are the following.
+
+========  =========  =====  ================================================
+Port      Direction  Width  Function
+========  =========  =====  ================================================
+clk       input      1      16 MHz count clock, 1 ns edges
+rst_n     input      1      asynchronous reset, active low, released on a
+                            clock edge through two flip-flops
+q         input      1      Q of the macro, asynchronous to clk, through a
+                            two-flop synchroniser
+word      output     20     clk cycles in the last eight Q periods
+valid     output     1      one-cycle pulse when word is updated
+overflow  output     1      word saturated at 2^20 - 1, held with word
+========  =========  =====  ================================================
+
+Timing, from the RTL:
+
+- Each rising edge of the synchronised Q ends one period. The window runs
+  from one rising edge to the eighth after it, and the next window starts
+  on that same edge, so no period is lost. The word is the number of clk
+  cycles between them: 8 T x 16 MHz, 4096 at 1 MOhm and 32 us, within
+  one count of quantisation.
+- valid rises two to three clock cycles (125 to 188 ns) after the rising
+  edge of Q that closes the window, for one cycle; word and overflow
+  change only with it and hold until the next.
+- rst_n low clears word, valid and overflow at once. After its release
+  (two clocks) the first window opens on a rising edge of Q that follows
+  a sampled low of Q, so a reset released while Q is high cannot start a
+  short window (DR-7); the first word comes eight to nine periods after
+  release.
+- The count runs in every state. When it reaches 2^20 - 1 before the
+  window closes (8 T of 65.5 ms, about 256 MOhm at tt), the word is
+  published as 2^20 - 1 with overflow and valid, and the next window waits
+  for a rising edge. While waiting the count runs on, so a stopped Q, an
+  open sensor, is reported with overflow every 2^20 clocks (65.536 ms),
+  from reset on as well (DR-8, case 2-2). A window of exactly 2^20 - 1
+  cycles is published without overflow.
+
+The bench `counter` (scripts/counter_bench.tcl) runs two self-checking
+SystemVerilog benches in Icarus around the model at its design values,
+on a 16 MHz clock with a fixed phase to Q. benches/counter_tb.sv checks
+ten cases, each a pass or a failure:
+
+- words at 100 kOhm (6 words of 409), 1 MOhm (4 of 4096) and 20 MOhm (3
+  of 81920), each less than one count from the model's eight periods
+  times 16 MHz, timed from Q's edges by the bench (worst -0.60 counts at
+  100 kOhm);
+- reset released a quarter period into a high and into a low half of Q:
+  the first word is a whole window and comes on the ninth rise;
+- reset asserted mid-window: outputs at 0 within 0.1 ns and after 20
+  clocks, then a whole window after release;
+- Q stopped mid-window and from reset: overflow with word 2^20 - 1 between
+  65.5 and 65.6 ms after the window start or the release (65.5361 ms),
+  then again 2^20 clocks later;
+- the first word after an overflow, valid a one-cycle pulse, and word and
+  overflow changing only with valid.
+
+benches/counter_reset_tb.sv starts the flip-flops unknown, with q floating
+and then unknown while rst_n is low, and counts the unknown output bits
+1 ns after reset, at every clock in reset, and at every clock for 300 us
+of operation after release. Sign-off: counter.failures = 0 and
+counter.reset_unknowns = 0.
+
+The planted fault tests/faults/counter_seven_periods.patch closes the
+window after seven periods (3584 at 1 MOhm); the counter bench then
+reads 7 failures and row counter fails (sign-off, faults check).
+
+The flow bench (scripts/flow_bench.tcl) takes the RTL through the stock
+OpenROAD flow on sky130hd (flow/config.mk: CORNERS = slow fast with the
+kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, HOLD_SLACK_MARGIN = 0.1,
+OR_SEED = 1, two threads) and times the routed design at each corner
+alone, with the kit's extraction rules (max RC at the slow corner, min
+RC at the fast one) and a derate of 0.95 early and 1.05 late on cells
+and nets. flow/constraint.sdc gives the 62.5 ns clock with 0.2 ns of
+setup and 0.05 ns of hold uncertainty, a 5 ns bound from q and rst_n to
+their first flip-flops and no hold check on them, and outputs to an MCU
+on the same clock with 25 ns of output delay, a 0.5 ns hold and 50 fF.
+Sign-off figures:
+
+==================================  =========
+Figure (flow bench)                 Value
+==================================  =========
+Route violations                    0
+Setup slack, ss_100C_1v60 (ns)      4.215
+Hold slack, ss_100C_1v60 (ns)       0.228
+Setup slack, ff_n40C_1v95 (ns)      4.649
+Hold slack, ff_n40C_1v95 (ns)       0.102
+Cells, taps and buffers, no fill    283
+Core area (um^2)                    4474
+==================================  =========
+
+The worst setup path is the 5 ns bound from q to the first synchroniser
+flip-flop; register-to-register paths keep about 55 ns. The worst hold
+at the fast corner is the reset synchroniser's removal check to the
+counter flip-flops.
+
+8. Jitter estimate
+------------------
+
+The stretch row enob asks for 12 effective bits of the eight-period word
+at 1 MOhm, on the model, with the period jitter estimated from .noise.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so this is an estimate from .noise at the bias of each
+decision, carried into the model as a noise voltage drawn at every trip.
+The bench `jitter` (scripts/jitter_bench.tcl) makes every simulation
+that it uses, through the corner's header and netlist:
+
+- Trip noise (benches/jitter_trip.spice): for each threshold, VINT is set
+  at the comparator's trip point by bisection, with both switches open,
+  and the noise density at the comparator's decision node is referred to
+  VINT. The integrator OTA, the VCM divider and its MIM bypass come from
+  the extracted core; bias, V-to-I, comparators and latch from the
+  schematic. The density is weighted by one pole with a noise bandwidth
+  of 1/(2 td), td being the comparator's delay at the 1 MOhm slope
+  (jitter_delay.spice): the decision is taken as an average over that
+  delay. It is integrated from 1/(record length), about 2 Hz, to 1 GHz.
+- Current noise (jitter_current.spice): the source and sink current
+  noise at 1 MOhm with VG and VINT held at 0.9 V, weighted by the window
+  of eight periods, sin^2(pi f T8)/(pi f)^2, gives a charge noise over
+  the window.
+- Resistor noise (jitter_poly.spice): the kit's res_high_po and the
+  extraction's res_high_po_0p35 make 1.00 of their 4kTR at every corner,
+  so the divider's noise is in the sum.
+- The window moves by twice each inner turning point and once at each
+  end, 62 terms in all, so the model's TRIP_NOISE_V is
+  sqrt((32 vH^2 + 30 vL^2 + (Qn/Cf)^2) / 62). The model and the counter
+  then count 2000 words at 1 MOhm in Icarus, seed 1, and the effective
+  bits are log2(mean word / rms deviation of the words): the resolution
+  of one reading at 1 MOhm, quantisation included. The bench fails if
+  the words miss the estimate by more than 0.2 % in mean or 15 % in rms.
+
+Left out: the latch and switch drivers after the decision, clock jitter,
+supply noise beyond the 10 ohm bench source, mismatch, and
+cyclostationary effects; 1/f trip noise is drawn independently at each
+trip. The figures of the jitter bench (commit 240af5e) are:
+
+===================================  ========  ========  ========
+Figure (jitter bench)                tt        ss_cold   ff_hot
+===================================  ========  ========  ========
+Slope at 1 MOhm (mV/us)              24.68     22.03     27.90
+Comparator delay H / L (ns)          51.9 /    54.7 /    56.3 /
+                                     44.5      51.4      34.3
+Noise at decision H / L (uV rms)     332 /     303 /     357 /
+                                     360       313       454
+Current noise over the window (ns)   51.4      55.5      48.0
+TRIP_NOISE_V (uV rms)                381       345       441
+Jitter per trip (ns rms)             15.45     15.65     15.81
+Word mean (counts)                   4142.1    4643.0    3654.0
+Word rms (counts)                    2.033     2.045     2.071
+Effective bits                       10.99     11.15     10.79
+===================================  ========  ========  ========
+
+The row is not met at any corner. At tt the window's rms of about
+127 ns has 51 ns from the current noise and the rest from the trip noise;
+12 bits needs the word's rms near one count, 62.5 ns, so the trip noise
+would have to fall about ten-fold in power. At the H decision, from a
+one-off per-device run outside the bench, the comparator's transistors
+give about 51 % of the noise power, the integrator OTA 37 %, the poly
+resistors 7 % and the bias 2 %. @ATTEMPTS@
+
+9. Blocks
 ---------
 
 Each block is one subcircuit in cells/. The figures below come from
@@ -157,8 +515,8 @@ three corners; at the
 slope. The mirror ratio spreads by 0.73 % (source) and 1.10 % (sink) at
 5 uA and 1.07 % and 1.54 % at 25 nA (mirror bench, tt, 40 samples, schematic, run once outside CI).
 
-6. Layout
----------
+10. Layout
+----------
 
 goomho_core (mirrors, switches and integrator with its MIM capacitors) is
 drawn by layout/goomho_core.tcl from the kit's device generators in
@@ -199,8 +557,8 @@ At tt the extracted core lengthens the period at 1 MOhm from 32.22 to
 against 0.195 % (osc and linearity benches, `signoff sim --schematic`
 for the schematic core).
 
-7. Verification notes
----------------------
+11. Verification notes and corner crossings
+-------------------------------------------
 
 Every simulation runs with reltol 1e-5 and trtol 1, and each
 whole-circuit bench limits its step to T/500, capped at 256 ns. `make
@@ -228,9 +586,6 @@ ff_hot, and the unit below it 52 mV at 100 kOhm; a larger share for one
 costs the other (failures, entry 18). The source switch drops 0.2 to
 0.37 V at 100 kOhm, which leaves the source cascode 173 mV or more.
 
-8. Corner crossings
--------------------
-
 Each block's shortest bench was run once, outside CI, at the crossings
 of the ranges (`make crossings`, doc/crossings.md): ss at 0 C and 1.98 V,
 ff at 70 C and 1.62 V, ss with resistors and capacitors low, ff with
@@ -241,14 +596,15 @@ of comparator L has 82 mV at ff, 70 C and 1.62 V, and the first-stage
 tail of comparator L 116 mV at ss and 0 C. The comparator's trip point
 there stays within 0.55 mV of its threshold (trip bench).
 
-9. Changes from the 2007 design
--------------------------------
+12. Changes from the 2007 design
+--------------------------------
 
 The design follows the resistance-to-period architecture of Grassi,
 Malcovati and Baschirotto (IEEE JSSC, July 2007) with these changes.
 
 - The range is 100 kOhm to 20 MOhm instead of 1 kOhm to 100 MOhm. At
-  1 kOhm the sensor current alone would be 500 uA, 900 uW at 1.8 V.
+  1 kOhm the sensor current alone would be 500 uA, 900 uW at 1.8 V,
+  against a budget of 40 uW for the whole macro.
 - Supply and currents are scaled to 1.8 V and microwatts, so the
   amplifiers run in weak inversion.
 - The V-to-I buffer carries a second input pair whose tail follows the
@@ -262,13 +618,24 @@ Malcovati and Baschirotto (IEEE JSSC, July 2007) with these changes.
   because one fixed bias cannot span 200:1.
 - Each idle mirror output is steered into VINT rather than left open, so
   the untrimmed gain at tt lies within 1 % of the law.
+- The digital output is a 20-bit count of the 16 MHz clock over eight Q
+  periods, with an overflow word every 65.5 ms for a stopped Q, where the
+  paper's title names a 16-bit word; the narrower range needs 4096 counts
+  at 1 MOhm and 81920 at 20 MOhm.
 
-10. Records and open items
+13. Records and open items
 --------------------------
 
-The design review findings DR-1 to DR-9 and RV-1 to RV-6, each with its
-test or run and latest result, are in doc/design_review.rst, and each
-design failure with its cause and fix in doc/failures.rst. The
-real-number model, the counter with its bench and flow, the jitter
-estimate and the counter's planted fault are not built yet; they stand in
-signoff/pending, which CI prints.
+The design review findings DR-1 to DR-9, the cases 2-1 to 2-3 of the
+second reading and the findings RV-1 to RV-6 of the review of the first
+cut, each with its test or run and latest result, are in
+doc/design_review.rst. Each design failure, with its cause and fix, is in
+doc/failures.rst. The recorded design runs are doc/block_figures.md
+(`make blocks`), doc/crossings.md (`make crossings`), doc/halfstep.md
+(`make halfstep`), doc/model_sweep.md (`make sweep`) and
+doc/model_fault.md (`make model_fault`), each with its generator.
+
+Every binding row is met. The one open item is the stretch row enob,
+estimated at 10.79 to 11.15 bits against 12 (section 8); it gates
+nothing, stands in signoff/pending with its best figure, which CI
+prints, and its attempts are recorded in doc/failures.rst.

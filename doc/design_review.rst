@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, in one round on
 revision 1 of the architecture, and a second set of cases was read against
 the plan later. Each finding below has the test or run that covers it and
 its latest result. Results name the run: "sign-off" means `make signoff`
-on commit d7c576b (whole circuit with the core extracted, capacitance
-only, and the other blocks on the schematic) at tt, ss_cold and ff_hot;
+on commit 1e4932d (whole circuit with the core extracted, capacitance
+only, and the other blocks on the schematic; the model fitted from the
+blocks; the counter's RTL and its routed flow) at tt, ss_cold and ff_hot;
 "make blocks", "make crossings" and "make halfstep" are the recorded
 design runs of the same circuits, on the schematic except where a bench
 holds the whole circuit, which carries the extracted core.
@@ -51,24 +52,32 @@ The findings of the first round are listed in the table below.
      - serious
      - mirrors at the 20 MOhm current, idle outputs at their rails, VG at
        0.9 V
-     - row leakage (sign-off)
+     - row leakage (sign-off); model bench, which reads the leakage of
+       each switch in each latch state in the same way
      - met, worst 2.12 pA at ff_hot, 70 C (sign-off), with the idle
-       outputs on the dump node at 0.7 V and 1.1 V
+       outputs on the dump node at 0.7 V and 1.1 V; the model takes
+       -0.90 and +0.90 pA at tt for its two latch states
    * - DR-4
      - loop delay counts twice at each threshold
      - serious
      - period law with 2 (dH + dL); chain bench at three slopes
-     - chain bench (make blocks); row linearity (sign-off)
+     - chain bench (make blocks); row linearity and the model bench,
+       which turns the loop round by slope times delay at each threshold
+       (sign-off)
      - loop delay 23 to 33 ns at the 100 kOhm slope (comp bench, make
        blocks and make crossings); linearity met with the core extracted,
-       worst 0.315 % at ss_cold (sign-off)
+       worst 0.315 % at ss_cold; model within 0.097 % of the whole
+       circuit at 1 MOhm at every corner (sign-off)
    * - DR-5
      - 1 MHz integrator too slow for the 100 kOhm ramp
      - serious
      - f_u at least 3 MHz at ss_cold; first stage at most 20 % of its tail
-     - integ bench (make blocks); row pm_integrator (sign-off)
+     - integ bench (make blocks); row pm_integrator and the model
+       bench, whose lag term reads VG against the slope in the whole loop
+       (sign-off)
      - f_u 3.28 MHz at ss_cold, stage one 13.9 % of its tail, lag 48 ns;
-       pm_integrator met, worst 73.6 degrees at ff_hot
+       pm_integrator met, worst 73.6 degrees at ff_hot; the model takes a
+       lag of 42 to 47 ns at 1 MOhm and agrees within 0.097 %
    * - DR-6
      - fixed cascode bias cannot span the 200:1 current
      - serious
@@ -82,20 +91,25 @@ The findings of the first round are listed in the table below.
      - reset released while Q is high starts a short window
      - serious
      - first window opens on an edge after a sampled low
-     - counter bench
-     - not built (signoff/pending: counter)
+     - counter bench, cases release_q_high and release_q_low (sign-off)
+     - fixed: the first cut still took the synchroniser's reset value as
+       a sampled low and read 130 counts short (failures, entry 34); the
+       synchroniser now resets high, and both cases pass; counter.failures
+       = 0
    * - DR-8
      - open sensor never reports overflow
      - minor
      - window closes at saturation
-     - counter bench
-     - not built (signoff/pending: counter)
+     - counter bench, case stop_mid_window (sign-off)
+     - fixed: overflow with word 2^20 - 1 65.536 ms after the window start,
+       and again 2^20 clocks later
    * - DR-9
      - transient lengths leave out the lead-in from a rail
      - minor
      - function and linearity benches start inside the window with .ic
      - wall time of make signoff
-     - 23 minutes on 8 cores, 159 CPU minutes
+     - 24 minutes on 8 cores, 157 CPU minutes, with the model, counter and
+       flow benches (sign-off, while other design runs shared the cores)
 
 The cases of the second reading are listed in the table below.
 
@@ -121,15 +135,18 @@ The cases of the second reading are listed in the table below.
      - a stopped oscillator is reported once or never
      - serious
      - timeout count also runs while waiting for an edge
-     - counter bench
-     - not built; the rule stands in signoff/pending (counter)
+     - counter bench, case stop_from_reset (sign-off)
+     - fixed: with Q stopped from reset, overflow 65.536 ms after release
+       and again 2^20 clocks later
    * - 2-3
      - supply, startup and model rows pass negative errors
      - serious
      - supply is (longest - shortest) / period at 1.8 V; startup and model
        are magnitudes
-     - tests spread-falling and error-signs in tests/measure.test
-     - fixed for supply and startup; model not built
+     - tests spread-falling and error-signs in tests/measure.test;
+       tests agreement-known and agreement-order in tests/model.test
+     - fixed: the model's agreement is ``|Tm - Tt| / Tt``, 0.064, 0.096 and
+       0.097 % at tt, ss_cold and ff_hot (sign-off)
 
 The findings of the review of the first cut are listed in the table
 below.

@@ -1,6 +1,6 @@
 # Goomho
 
-Goomho is a resistance-to-period interface IP on SKY130 1.8 V devices for the breath monitor of a wearable. A conductive-polymer gas sensor of 100 kOhm to 20 MOhm becomes a square wave on Q whose period is T = 16 Cf R with Cf = 2 pF, 3.2 us at 100 kOhm, 32 us at 1 MOhm and 640 us at 20 MOhm, from 1.62 to 1.98 V and 0 to 70 C, under 40 uW. It carries the resistance-to-period architecture of M. Grassi, P. Malcovati and A. Baschirotto, "A 141-dB Dynamic Range CMOS Gas-Sensor Interface Circuit Without Calibration With 16-Bit Digital Output Word," IEEE JSSC, vol. 42, no. 7, 2007, to SKY130 and microwatts. Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors.
+Goomho is a resistance-to-period interface IP on SKY130 1.8 V devices for the breath monitor of a wearable. A conductive-polymer gas sensor of 100 kOhm to 20 MOhm becomes a square wave on Q whose period is T = 16 Cf R with Cf = 2 pF: 3.2 us at 100 kOhm, 32 us at 1 MOhm and 640 us at 20 MOhm, from 1.62 to 1.98 V and 0 to 70 C, under 40 uW. A synthesisable counter turns eight Q periods into a 20-bit word on a 16 MHz clock for the MCU: 4096 at 1 MOhm. The IP carries the resistance-to-period architecture of M. Grassi, P. Malcovati and A. Baschirotto, "A 141-dB Dynamic Range CMOS Gas-Sensor Interface Circuit Without Calibration With 16-Bit Digital Output Word," IEEE JSSC, vol. 42, no. 7, 2007, to SKY130 and microwatts. Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors; a real-number SystemVerilog model, fitted from the blocks at each corner, carries the long sweeps.
 
 ```
 VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
@@ -16,60 +16,101 @@ VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
                                [integrator: OTA, Cf = 2 pF] -> VINT
     VINT > VH -> [comparator H] -> R --+
     VINT < VL -> [comparator L] -> S --+-> [NOR SR latch] -> Q, QN -> steer, pins
+                                                              |
+                              clk 16 MHz, rst_n -> [counter: 2-flop sync, 8 periods]
+                                                              -> word[19:0], valid, overflow
 ```
 
 ## Results
 
-The table below gives each row of the specification with its figure from `make signoff` on commit d7c576b. The whole circuit carries the drawn core extracted (capacitance only) and the other blocks on the schematic; the phase margins come from AC runs of the schematic blocks. The worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low) is given with its corner. `doc/datasheet.rst` gives every corner.
+The table below gives each row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), its corner, its view and its run. "Sign-off" is `make signoff` on commit 1e4932d; "jitter bench" is `signoff sim signoff/goomho.toml jitter` at each corner on commit 240af5e. The whole circuit carries the drawn core extracted (capacitance only) and the other blocks on the schematic; the phase margins come from AC runs of the schematic blocks. `doc/datasheet.rst` gives every corner.
 
-| Row | Figure | Limit | Corner | View | Status |
-|---|---|---|---|---|---|
-| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | met |
-| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | met |
-| linearity, 100k to 20M | 0.315 % | 2 % max | ss_cold | core extracted | met |
-| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | met |
-| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | met |
-| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | met |
-| power at 100 kOhm | 26.48 uW | 40 uW max | tt | core extracted | met |
-| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | met |
-| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | met |
-| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | met |
-| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | met |
-| startup: fourth period | 0.0010 % | 1 % max | tt | core extracted | met |
-| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | met |
-| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | met |
-| sensor_short_supply (project row) | 32.6 uA | 100 uA max | ff_hot | core extracted | met |
-| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | met |
-| sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | met |
-| linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | met |
-| goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | met |
-| model agreement | | 2 % max | | model | pending, not built |
-| counter, counter_reset, flow | | | | logic | pending, not built |
-| enob (stretch) | | 12 bits min | | model | pending, not built |
+| Row | Figure | Limit | Corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | sign-off | met |
+| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | sign-off | met |
+| linearity, 100k to 20M | 0.315 % | 2 % max | ss_cold | core extracted | sign-off | met |
+| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | sign-off | met |
+| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | sign-off | met |
+| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | sign-off | met |
+| power at 100 kOhm | 26.48 uW | 40 uW max | tt | core extracted | sign-off | met |
+| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | sign-off | met |
+| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | sign-off | met |
+| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | sign-off | met |
+| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | sign-off | met |
+| startup: fourth period | 0.0010 % | 1 % max | tt | core extracted | sign-off | met |
+| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | sign-off | met |
+| model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | sign-off | met |
+| counter: bench failures | 0 | 0 | logic | RTL around the model, Icarus | sign-off | met |
+| counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | sign-off | met |
+| flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | sign-off | met |
+| flow setup slack, slow / fast | 4.215 / 4.649 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | sign-off | met |
+| flow hold slack, slow / fast | 0.228 / 0.102 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | sign-off | met |
+| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | sign-off | met |
+| sensor_short_supply (project row) | 32.6 uA | 100 uA max | ff_hot | core extracted | sign-off | met |
+| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | sign-off | met |
+| sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | sign-off | met |
+| linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | sign-off | met |
+| enob at 1 MOhm (stretch) | @ENOB_WORST@ bits | 12 bits min | @ENOB_CORNER@ | model, jitter estimated from .noise | jitter bench | not met |
+| goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | sign-off | met |
 
-The real-number model, the counter with its bench and flow, and the counter's planted fault are not built yet. They stand in `signoff/pending`, which CI prints, so the verdict of `signoff run signoff/goomho.toml` is SIGNOFF OPEN; `signoff/goomho_core.toml` gives SIGNOFF PASS.
+Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives @ENOB_TT@ bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
 
 ## Use
 
-The main job simulates the whole circuit at 1 MOhm at the typical corner and prints its period against 16 Cf R:
+On a fresh machine with the tools below, `bash .ci/run` installs the Debian packages that the project uses, checks that the machine's tools are present, and runs `make check`. The two commands are:
 
-    make osc
+    make osc      # the main job: the whole circuit at 1 MOhm at tt, its period against 16 Cf R
+    make check    # the tests: the own tests, then `signoff run` on every configuration in signoff/
 
-The tests, which run the project's own measurement tests and then `signoff run` whole on every configuration in `signoff/`, and print `signoff/pending`:
+`make check` runs the measurement tests of `tests/` first (a few seconds), then `signoff run` whole on `signoff/goomho.toml` and `signoff/goomho_core.toml`, and prints `signoff/pending`. `make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner.
 
-    make check
+Design runs kept outside CI, each recorded with its generator:
 
-`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner. Three design runs are kept outside CI and recorded with their generators: `make blocks` writes the block benches that no row holds to `doc/block_figures.md`, `make crossings` runs each block's shortest bench at the crossings of the ranges into `doc/crossings.md`, and `make halfstep` reruns every whole-circuit bench with its step halved into `doc/halfstep.md`.
-
-`make layout` draws goomho_core with Magic from the kit's device generators (`layout/goomho_core.tcl`) into `build/layout/goomho_core.gds`, 39,846 um2. `signoff run signoff/goomho_core.toml` checks its DRC, LVS, planted fault and the core_mirror row on the extracted core, and `make layout_png` redraws `doc/goomho_core.png`.
+| Command | What it does | Record |
+|---|---|---|
+| `make blocks` | block benches that no row holds, every corner | doc/block_figures.md |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
+| `make halfstep` | every whole-circuit bench with its step halved | doc/halfstep.md |
+| `make sweep` | the model bench at each corner, then the model from 100 kOhm to 100 MOhm in 61 points | doc/model_sweep.md |
+| `make model_fault` | the model bench at tt on a copy with the planted mirror fault, beside the clean run | doc/model_fault.md |
+| `make counter` | the counter bench and reset test in Icarus | printed |
+| `make flow` | the counter through the stock OpenROAD flow, slow and fast corners | printed |
+| `make layout`, `make layout_png` | goomho_core drawn in Magic, and its picture | build/layout/, doc/goomho_core.png |
+| `make plots` | the datasheet's plots from the last `make signoff` and `make sweep` | doc/plots/ |
 
 ## Tools
 
-The project needs the machine's ngspice, Tcl 8.6 with tcltest, make, Magic, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command; the layout picture needs the klayout module of `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages, checks that the image's tools are present, and runs `make check`. `make signoff` took 23 minutes of wall time on 8 cores (159 CPU minutes) on commit d7c576b, against the 30 minutes that CI aims at; the own tests take a few seconds.
+The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout picture needs the klayout module of `$PYTHON_EXE`, and the plots gnuplot (Debian's gnuplot-nox). `make signoff` took @SIGNOFF_WALL@ of wall time on 8 cores on commit 1e4932d, against the 30 minutes that CI aims at.
+
+## Views
+
+| View | Where | Made or checked by |
+|---|---|---|
+| cells | `cells/goomho_*.spice`, one hand-written subcircuit a block; `cells/goomho.spice` is the top level | every bench; the schematic blocks carry estimated wire loads |
+| extracted core | `layout/goomho_core.tcl` draws goomho_core (mirrors, switches, integrator) in Magic from the kit's generators | `make layout`; signoff runs DRC, LVS and a capacitance-only extraction, and the whole-circuit benches simulate the extracted core |
+| model | `model/goomho_model.sv`, a real-number SystemVerilog model of the oscillator | the bench `model` fits its parameters from the blocks at each corner and holds it within 2 % of the whole circuit at 1 MOhm; `make sweep` runs it to 100 MOhm |
+| counter RTL | `rtl/goomho_counter.sv`, synthesisable SystemVerilog | the bench `counter` (around the model, Icarus) and the reset test |
+| counter flow | `flow/config.mk`, `flow/constraint.sdc` and `scripts/flow_bench.tcl`, the stock OpenROAD flow on sky130hd | the bench `flow`: route violations and slack at the slow and fast corners with a 5 % derate |
+
+## Counter
+
+`rtl/goomho_counter.sv` counts the 16 MHz clock over eight Q periods. Its ports are the following.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 16 MHz count clock |
+| rst_n | input | 1 | asynchronous reset, active low, released on a clock edge |
+| q | input | 1 | Q of the macro, asynchronous to clk, through a two-flop synchroniser |
+| word | output | 20 | clk cycles in the last eight Q periods (4096 at 1 MOhm) |
+| valid | output | 1 | one-cycle pulse when word is updated |
+| overflow | output | 1 | word saturated at 2^20 - 1, held with word |
+
+The window runs from a rising edge of the synchronised Q to the eighth after it, and the next window starts on that same edge. After reset the first window opens only on a rising edge after a sampled low, so a reset released while Q is high cannot start a short window. A count that reaches 2^20 - 1 (65.5 ms, about 256 MOhm) publishes the saturated word with overflow and valid, and the count also runs while waiting for an edge, so a stopped Q (an open sensor) is reported every 2^20 clocks from reset on. The datasheet, section 7, gives its timing.
 
 ## Verification notes
 
-Every figure that a bench prints past ngspice's raw signals is computed by Tcl procedures in `scripts/measure.tcl`, run by `scripts/post.tcl`, and tested in `tests/*.test` on signals with known answers, both orders and signs, and missing or garbled inputs. The decks themselves only write waveforms and print raw values. Periods drop Q pulses shorter than 200 ns. The estimated wire loads stay on the schematic blocks in `goomho`; the core carries its extracted capacitance.
+Every figure that a bench prints past ngspice's raw signals is computed by Tcl procedures in `scripts/measure.tcl` and `scripts/model.tcl`, run by `scripts/post.tcl` or by the command benches, and tested in `tests/*.test` on inputs with known answers, both orders and signs, and missing or garbled inputs. Periods drop Q pulses shorter than 200 ns. The estimated wire loads stay on the schematic blocks in `goomho`; the core carries its extracted capacitance. The jitter is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Layout of the repository
 
@@ -77,8 +118,11 @@ Every figure that a bench prints past ngspice's raw signals is computed by Tcl p
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core and top levels |
 | layout/ | the Magic Tcl script that draws goomho_core |
-| benches/ | ngspice decks, one a bench, with a shared fixture of bench sources |
-| scripts/ | Tcl measurements that the benches' post steps run |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, design failures, datasheet and recorded block figures |
+| model/ | the real-number SystemVerilog model |
+| rtl/ | the counter |
+| flow/ | the counter's OpenROAD flow configuration and constraints |
+| benches/ | ngspice decks, one a bench, the model's and counter's SystemVerilog benches, and a shared fixture of bench sources |
+| scripts/ | Tcl measurements, the command benches, the model's sweeps and the plots |
+| signoff/ | the locked limits, the configurations and the pending list |
+| tests/ | tests of the measurements and planted faults, with their inputs in tests/cases/ |
+| doc/ | datasheet, design review, design failures, plots and recorded design runs |
