@@ -79,6 +79,7 @@ proc main {run sweep label} {
 set terminal pngcairo size 640,420 font "sans,10"
 set grid
 set key top left
+set bmargin 5
 set label 1 "@LABEL@" at screen 0.99, screen 0.02 right font "sans,7"
 
 set output "@OUT@/period.png"

@@ -51,10 +51,10 @@ The table below gives each row of the specification with its worst figure over t
 | sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | sign-off | met |
 | sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | sign-off | met |
 | linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | sign-off | met |
-| enob at 1 MOhm (stretch) | @ENOB_WORST@ bits | 12 bits min | @ENOB_CORNER@ | model, jitter estimated from .noise | jitter bench | not met |
+| enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 10.99, ss_cold 11.15) | model, jitter estimated from .noise | jitter bench | not met |
 | goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | sign-off | met |
 
-Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives @ENOB_TT@ bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives 10.99 bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
 
 ## Use
 
@@ -81,7 +81,7 @@ Design runs kept outside CI, each recorded with its generator:
 
 ## Tools
 
-The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout picture needs the klayout module of `$PYTHON_EXE`, and the plots gnuplot (Debian's gnuplot-nox). `make signoff` took @SIGNOFF_WALL@ of wall time on 8 cores on commit 1e4932d, against the 30 minutes that CI aims at.
+The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout picture needs the klayout module of `$PYTHON_EXE`, and the plots gnuplot (Debian's gnuplot-nox). `make signoff` took 24 minutes (157 CPU minutes) of wall time on 8 cores on commit 1e4932d, against the 30 minutes that CI aims at.
 
 ## Views
 
