@@ -480,7 +480,18 @@ The row is not met at any corner. At tt the window's rms of about
 would have to fall about ten-fold in power. At the H decision, from a
 one-off per-device run outside the bench, the comparator's transistors
 give about 51 % of the noise power, the integrator OTA 37 %, the poly
-resistors 7 % and the bias 2 %. @ATTEMPTS@
+resistors 7 % and the bias 2 %.
+
+Three design attempts were made on the noise at the decision, each on
+the jitter bench at tt (failures, entries 41 to 43): a band limit on the
+comparator's first stage (10.67 bits), eight times its first-stage gain
+(11.54 bits, with linearity at 1.20 %), and a quieter integrator within
+its budget (11.01 bits, and 11.29 bits with four times the comparator's
+gain, schematic). None reached 12 bits. With no trip noise at all, mirror
+current noise and quantisation alone give 12.14 bits at tt; 12 bits
+leaves about 83 uV per decision, 17 times less noise power than now,
+which would cost some 200 uW of extra current against the 40 uW budget.
+The row stays printed as unmet with its best figure.
 
 9. Blocks
 ---------

@@ -349,3 +349,64 @@ exited 0, because it read the counts of tests run and not whether every
 file ran. It now takes tcltest's own answer, which is true where a test
 file stopped with an error, and fails on it; a test file with an
 unbalanced procedure was run once to see it fail.
+
+40. Jitter bench: traps of the .noise runs
+------------------------------------------
+Building the jitter bench, .noise aborted with "Too many iterations
+without convergence" while its input source had no AC value; a
+one-point .noise made no integrated plot, so the next read landed on the
+previous plot's resistor density; a current-source servo holding the
+comparator at balance gave a singular matrix and then a false operating
+point with VG at -4.5 V; and a 1 TOhm DC path sent every operating point
+into gmin stepping, ten minutes a sweep. The bench gives its probes an AC
+value, runs two frequency points, holds the decision by bisection on a
+DC source behind a noiseless resistor, and uses a noiseless 100 MOhm
+path.
+
+41. Stretch row enob, attempt 1: a band limit on the comparator
+----------------------------------------------------------------
+The jitter bench reads 11.00 bits at tt against the stretch row's 12
+(core extracted): 332 and 360 uV rms at the H and L decisions, 15.5 ns a
+trip, and 51 ns of mirror current noise over the window. A 0.25 pF MIM
+capacitor across the comparator's first-stage outputs, to narrow the
+noise bandwidth of each decision, slowed the decision from 52 to 257 ns
+but raised the noise to 345 and 545 uV: above the new pole the first
+stage gives less gain, so the second and third stages, referred to VINT,
+grew to about 75 % of the noise. 10.67 bits at tt (jitter bench), a trip
+of 25 mV at the fast slope (trip bench). Dropped: a band limit helps only
+behind enough gain.
+
+42. Stretch row enob, attempt 2: more first-stage gain in the comparator
+------------------------------------------------------------------------
+The comparator's first-stage load was raised from 0.42 to 3.4 MOhm a
+side, eight times the gain, so that the later stages add less noise at
+each decision. The jitter bench read 11.54 bits at tt (noise 202 and
+200 uV, delay 168 and 174 ns), but the delay now depends on the slope
+(107 ns at 100 kOhm, 166 ns at 1 MOhm, comp bench), and linearity of the
+whole circuit rose from 0.29 to 1.20 % at tt; the first stage also
+saturates and pushes its pair into triode. Four times the load gave
+11.26 bits with linearity 0.27 %. Still 0.46 bit short at best, with the
+other corners not run; dropped.
+
+43. Stretch row enob, attempt 3: a quieter integrator within its budget
+-----------------------------------------------------------------------
+The integrator's tail was raised to 1.0 uA with a tenth unit, 0.2 MOhm
+of source degeneration was put on each mirror load, the VCM bypass was
+doubled to 2 pF and Cc enlarged by 8 % to hold f_u (schematic, the core
+not redrawn). The jitter bench read 11.01 bits at tt against 10.99 on the
+schematic, and f_u fell to 3.006 MHz at ss_cold against the 3 MHz floor
+(integ bench). With the four-fold comparator load of attempt 2 it read
+11.29 bits. In weak inversion the integrator's white noise is set by its
+pair's gm and its bandwidth by the f_u floor, both by current. Dropped.
+
+The three attempts show the row out of reach within the budgets: with no
+trip noise at all, mirror current noise and quantisation alone give
+12.14 bits at tt, so 12 bits leaves about 83 uV per decision, 17 times
+less noise power than now. Noise between 10 kHz and 1 MHz (128 uV) and
+flicker below it (49 uV) already exceed that, so no slower decision can
+reach it. Buying it with current would take the integrator to about
+50 uA and the comparators' first two stages to about 35 uA each, some
+200 uW more against the 40 uW budget (26.5 uW now). The best figure that
+keeps every limit is 11.29 bits at tt on the schematic (attempt 3 with
+the four-fold load), and the design as built reads 10.79 to 11.15 bits
+(jitter bench, core extracted, every corner).
