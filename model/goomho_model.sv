@@ -201,62 +201,56 @@ module goomho_model #(
     // x runs between the turning points; a change of sensor mid-way is taken
     // at once for the rest of the half period
     real x;        // integrated charge on Cf, V
-    real target;   // turning point of this half
     real noise;    // trip noise of this half's threshold
-    real slope;    // |dx/dt| of this half, V/s
-    realtime since;
-    logic changed; // the sensor changed before the turning point
 
     assign qn = ~q;
+
+    // turning point of this half: the top with the sink on (Q high), the
+    // bottom with the source on
+    function automatic real turning_point(input logic rising);
+        return rising ? x_top(sensor_ohm, noise) : x_bottom(sensor_ohm, noise);
+    endfunction
+
+    // |dx/dt| of this half, V/s
+    function automatic real half_slope(input logic rising);
+        return (rising ? current_rise(sensor_ohm) : current_fall(sensor_ohm)) / CF;
+    endfunction
+
+    // x runs to the turning point of this half at the steered current's
+    // slope, waiting where there is none
+    task automatic run_half(input logic rising);
+        real     direction, target, slope;
+        realtime since;
+        logic    changed;  // the sensor changed before the turning point
+        direction = rising ? 1.0 : -1.0;
+        target = turning_point(rising);
+        while (direction * (target - x) > 0.0) begin
+            slope = half_slope(rising);
+            since = $realtime;
+            if (slope > 0.0) begin
+                changed = 1'b0;
+                fork : half
+                    #(direction * (target - x) / slope);
+                    begin @(sensor_changed); changed = 1'b1; end
+                join_any
+                disable half;
+                if (changed) x = x + direction * slope * ($realtime - since);
+                else x = target;
+            end else
+                @(sensor_changed);
+            target = turning_point(rising);
+        end
+    endtask
 
     initial begin
         q = 1'b1;
         x = VL_TRIP;
         forever begin
             noise = TRIP_NOISE_V * normal();
-            // sink on: x rises to its top turning point
-            if (q) begin
-                target = x_top(sensor_ohm, noise);
-                while (x < target) begin
-                    slope = current_rise(sensor_ohm) / CF;
-                    since = $realtime;
-                    if (slope > 0.0) begin
-                        changed = 1'b0;
-                        fork : rising
-                            #((target - x) / slope);
-                            begin @(sensor_changed); changed = 1'b1; end
-                        join_any
-                        disable rising;
-                        if (changed) x = x + slope * ($realtime - since);
-                        else x = target;
-                    end else
-                        @(sensor_changed);
-                    target = x_top(sensor_ohm, noise);
-                end
-                q = 1'b0;
-                x = x - CHARGE_SRC / CF;
-            end else begin
-                // source on: x falls to its bottom turning point
-                target = x_bottom(sensor_ohm, noise);
-                while (x > target) begin
-                    slope = current_fall(sensor_ohm) / CF;
-                    since = $realtime;
-                    if (slope > 0.0) begin
-                        changed = 1'b0;
-                        fork : falling
-                            #((x - target) / slope);
-                            begin @(sensor_changed); changed = 1'b1; end
-                        join_any
-                        disable falling;
-                        if (changed) x = x - slope * ($realtime - since);
-                        else x = target;
-                    end else
-                        @(sensor_changed);
-                    target = x_bottom(sensor_ohm, noise);
-                end
-                q = 1'b1;
-                x = x - CHARGE_SNK / CF;
-            end
+            run_half(q);
+            // the switch edge puts its charge into VG: a step of -Q/Cf in x
+            x = x - (q ? CHARGE_SRC : CHARGE_SNK) / CF;
+            q = ~q;
         end
     end
 
