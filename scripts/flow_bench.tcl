@@ -16,11 +16,10 @@
 # A failed step, a missing report or a garbled line exits non-zero.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 source [file join $root scripts flow_reports.tcl]
 
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
+namespace import measure::say
 
 proc fail {message} {
     puts stderr "flow_bench: $message"

@@ -20,17 +20,7 @@ set words      2000
 set dropped    2
 set seed       1
 
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
-
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "jitter: $name is not set"
-    }
-    return $env($name)
-}
+namespace import measure::say measure::setting
 
 # ----------------------------------------------------------------------------
 # Simulations

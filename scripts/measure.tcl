@@ -5,6 +5,7 @@
 # bench whose data cannot be read fails instead of printing a figure.
 
 namespace eval measure {
+    namespace export say setting
     variable law_s_per_ohm 32e-12
     # Shortest Q pulse taken as real. The shortest half period, at the
     # current limit below the range, is about 0.8 us; a one-step numerical
@@ -70,6 +71,21 @@ proc measure::read_figures {path} {
     }
     close $handle
     return $figures
+}
+
+# Prints a figure as signoff reads it from a bench: `name = value`.
+proc measure::say {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+# A setting that signoff hands a command bench in the environment; one that
+# is unset or empty fails.
+proc measure::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "measure: $name is not set"
+    }
+    return $env($name)
 }
 
 proc measure::figure {figures name} {

@@ -20,17 +20,7 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "model bench: $name is not set"
-    }
-    return $env($name)
-}
+namespace import measure::say measure::setting
 
 proc simulate {bench} {
     global root folder header netlist
@@ -44,10 +34,10 @@ proc simulate {bench} {
 
 proc main {} {
     global root folder header netlist
-    set folder [file normalize [need SIGNOFF_DIR]]
-    set header [need SIGNOFF_HEADER]
-    set netlist [need SIGNOFF_NETLIST]
-    set vdd [need SIGNOFF_VDD]
+    set folder [file normalize [setting SIGNOFF_DIR]]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set vdd [setting SIGNOFF_VDD]
     if {![measure::finite $vdd] || $vdd <= 0} {
         error "model bench: SIGNOFF_VDD is not a supply: $vdd"
     }

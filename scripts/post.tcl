@@ -20,9 +20,7 @@ proc log_figures {} {
     return [measure::read_figures [run_file run.log]]
 }
 
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
+namespace import measure::say
 
 # ----------------------------------------------------------------------------
 # Benches

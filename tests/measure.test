@@ -312,4 +312,26 @@ test figures-missing {a figure not printed fails} -body {
     list [measure::figure $figures period_us] [catch {measure::figure $figures vsense}]
 } -result {32.1 1}
 
+test say-known {a figure prints as name = value, six digits} -body {
+    string trim [exec [info nameofexecutable] << \
+        "source [file join $root scripts measure.tcl]; measure::say period_us 32.33481"]
+} -result {period_us = 32.3348}
+
+test setting-known {a setting is read from the environment} -setup {
+    set env(GOOMHO_TEST_SETTING) 1.62
+} -body {
+    measure::setting GOOMHO_TEST_SETTING
+} -cleanup {
+    unset env(GOOMHO_TEST_SETTING)
+} -result 1.62
+
+test setting-missing {an unset or empty setting fails} -setup {
+    set env(GOOMHO_TEST_EMPTY) ""
+} -body {
+    list [catch {measure::setting GOOMHO_TEST_UNSET} message] $message \
+        [catch {measure::setting GOOMHO_TEST_EMPTY}]
+} -cleanup {
+    unset env(GOOMHO_TEST_EMPTY)
+} -result {1 {measure: GOOMHO_TEST_UNSET is not set} 1}
+
 cleanupTests
