@@ -410,3 +410,13 @@ reach it. Buying it with current would take the integrator to about
 keeps every limit is 11.29 bits at tt on the schematic (attempt 3 with
 the four-fold load), and the design as built reads 10.79 to 11.15 bits
 (jitter bench, core extracted, every corner).
+
+44. Model bench: the chain's columns read as adjacent
+-----------------------------------------------------
+The first model bench read VINT, VG and the switch gate of the chain run
+from columns 1 to 6, but ngspice's wrdata writes a time column before
+each vector, so the gate of the falling loop was column 11 and the bench
+stopped with "column 6 never crosses 0.9" (model bench, tt). The loop
+figures now read columns 1, 3, 5, 7, 9 and 11, and the test loop-known in
+tests/model.test builds the file as wrdata writes it, with unequal delays
+at the two thresholds, so a swapped or shifted column fails.
