@@ -1,6 +1,6 @@
-* startup: whole circuit from a supply ramp at 1 MOhm
+* startup: whole circuit from supply ramps of 10 us, 100 us and 1 ms at 1 MOhm
 * ============================================================================
-* startup.spice    fourth period after a 10 us supply ramp, 1 MOhm
+* startup.spice    fourth period after each of three supply ramps, 1 MOhm
 * ============================================================================
 
 * ---------------------------------------------------------------------------
@@ -16,14 +16,24 @@
 * stepscale halves every step limit for the half-step check (make halfstep)
 .param stepscale = 1
 .csparam stepscale = {stepscale}
+.param ramp = 10u
+.param fine = {ramp * 1.2 / vdd}
+.param tick = {64n * stepscale}
+.csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
-* Only the supply ramps; references and bias are present from the start.
-VSUP    VSUP   0      pwl(0 0 10u {vdd})
+VSUP    VSUP   0      pwl(0 0 {ramp} {vdd})
 RSENSOR SENSE  0      1meg
 CSENSOR SENSE  0      5p
+
+* step limit
+* Corners every tick from the time that VDD passes 1.2 V, below any release
+* of the supply-good hold; before that the hold keeps Q still and the step
+* grows to the coarse limit of the tran line.
+VTICK   TICK   0      pwl(0 0 {tick} 1 {2 * tick} 0 r=0 td={fine})
+RTICK   TICK   0      1meg
 
 * ---------------------------------------------------------------------------
 * DUT
@@ -33,13 +43,31 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
-* Every node starts at zero, so the run pays the whole lead-in from the rails.
+* Every node starts at zero, so each run pays the whole lead-in from the
+* rails. Run 2 ramps the references and the bias with the supply, from zero
+* to their values at the end of the ramp; runs 1 and 3 have them present
+* from the start. Each run lasts 440 us past its ramp, twelve periods.
 .control
 set num_threads=1
-save v(q)
-let tmax = 64e-9 * stepscale
-tran $&tmax 420u 0 $&tmax uic
-wrdata startup_q.txt v(q)
-echo "ramp_s = 10e-6"
+save v(q) v(xfix.vdd)
+let k = 0
+foreach ramp 10e-6 100e-6 1e-3
+  let k = k + 1
+  alterparam ramp = $ramp
+  reset
+  if k = 2
+    alter @v.xfix.vrefs[pwl] = [ 0 0 $ramp 0.5 ]
+    alter @v.xfix.vhs[pwl] = [ 0 0 $ramp 1.1 ]
+    alter @v.xfix.vls[pwl] = [ 0 0 $ramp 0.7 ]
+    alter @i.xfix.ibias[pwl] = [ 0 0 $ramp 100n ]
+  end
+  let tstop = $ramp + 440e-6
+  let tmax = 1e-6 * stepscale
+  tran $&tmax $&tstop 0 $&tmax uic
+  wrdata startup_$&k v(q) v(xfix.vdd)
+  echo "ramp$&k = $ramp"
+  let fine = $ramp * 1.2 / supply
+  echo "fine$&k = $&fine"
+end
 .endc
 .end

@@ -834,6 +834,58 @@ proc measure::edge_count {rows level {start 0.0} {column 1}} {
 }
 
 # ----------------------------------------------------------------------------
+# Start-up from a supply ramp
+# ----------------------------------------------------------------------------
+
+# Figures of one start-up run: Q in column 1 and the supply in column
+# supply_column. Periods count from the first clean Q edge, the release of
+# the hold, and the fourth is held against the last. A first edge before
+# fine, where the step was still coarse, or fewer than eight periods after
+# it, fails.
+proc measure::startup_run {rows level supply_column fine} {
+    variable min_pulse_s
+    set edges [clean_edges $rows $level $min_pulse_s]
+    if {[llength $edges] == 0} {
+        error "measure: Q never crosses $level after the ramp"
+    }
+    set first [lindex $edges 0 0]
+    if {$first < $fine} {
+        error "measure: first Q edge at $first s, before the fine step from $fine s"
+    }
+    set periods [periods $rows $level $first]
+    if {[llength $periods] < 8} {
+        error "measure: only [llength $periods] periods after the first Q edge"
+    }
+    set fourth [lindex $periods 3]
+    set settled [lindex $periods end]
+    return [dict create first_edge_s $first \
+        first_edge_supply_v [value_at $rows $first $supply_column] \
+        fourth_s $fourth settled_s $settled \
+        error_pct [error_pct $fourth $settled]]
+}
+
+# The largest of a list of numbers, with its index.
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "measure: no value to compare"
+    }
+    set worst {}
+    set worst_index -1
+    set index 0
+    foreach value $values {
+        if {![finite $value]} {
+            error "measure: not a number: $value"
+        }
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+            set worst_index $index
+        }
+        incr index
+    }
+    return [list $worst $worst_index]
+}
+
+# ----------------------------------------------------------------------------
 # Counter bench logs
 # ----------------------------------------------------------------------------
 # benches/counter_tb.sv runs in two groups, each printing one line a case

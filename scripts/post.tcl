@@ -82,15 +82,23 @@ proc post_supply {} {
 proc post_startup {} {
     global q_level
     set figures [log_figures]
-    set ramp [measure::figure $figures ramp_s]
-    set periods [measure::periods [measure::read_table [run_file startup_q.txt]] $q_level $ramp]
-    if {[llength $periods] < 8} {
-        error "post: only [llength $periods] periods after the ramp"
+    set errors {}
+    for {set k 1} {[dict exists $figures ramp$k]} {incr k} {
+        set rows [measure::read_table [run_file startup_$k] 4]
+        set run [measure::startup_run $rows $q_level 3 [measure::figure $figures fine$k]]
+        say ramp${k}_us [expr {[measure::figure $figures ramp$k] * 1e6}]
+        say first_edge_supply${k}_v [dict get $run first_edge_supply_v]
+        say fourth_period${k}_us [expr {[dict get $run fourth_s] * 1e6}]
+        say settled_period${k}_us [expr {[dict get $run settled_s] * 1e6}]
+        say fourth_period_error${k}_pct [dict get $run error_pct]
+        lappend errors [dict get $run error_pct]
     }
-    set settled [lindex $periods end]
-    say fourth_period_us [expr {[lindex $periods 3] * 1e6}]
-    say settled_period_us [expr {$settled * 1e6}]
-    say fourth_period_error_pct [measure::error_pct [lindex $periods 3] $settled]
+    if {[llength $errors] != 3} {
+        error "post: [llength $errors] start-up runs, not three"
+    }
+    lassign [measure::largest $errors] worst index
+    say worst_ramp [expr {$index + 1}]
+    say fourth_period_error_pct $worst
 }
 
 proc post_power {} {
