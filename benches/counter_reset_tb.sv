@@ -2,11 +2,14 @@
 // counter_reset_tb.sv    unknown output bits of the counter through a reset
 // ============================================================================
 // The counter starts with every flip-flop unknown, runs a few clocks so, and
-// then rst_n falls while Q is undriven and then unknown. The outputs are
-// read 1 ns after the fall and at every falling clk edge while rst_n is low
-// (asserted), then at every falling clk edge from the release through a
-// stretch of words at 100 kOhm (running). Every X or Z bit of word, valid
-// and overflow counts. Prints, with no equals sign:
+// then rst_n falls while Q is undriven and then unknown, and READY is
+// undriven, unknown, high and then low, a quarter of the reset each. The
+// reset is released while READY holds the model, and READY rises 20 us
+// later. The outputs are read 1 ns after the fall and at every falling clk
+// edge while rst_n is low (asserted), then at every falling clk edge from
+// the release through the hold and a stretch of words at 100 kOhm
+// (running). Every X or Z bit of word, valid and overflow counts. Prints,
+// with no equals sign:
 //
 //   reset asserted: U unknown bits in S samples of 22 bits
 //   reset running: U unknown bits in S samples of 22 bits, W words
@@ -27,7 +30,8 @@ module counter_reset_tb;
     localparam int  BITS       = WIDTH + 2;
     localparam real ASSERT_NS  = 400.3;   // rst_n falls, flip-flops unknown till then
     localparam real HOLD_NS    = 2000.0;  // rst_n low: Q undriven, then unknown
-    localparam real RUN_NS     = 300.0e3; // after the release: eleven words at 100 kOhm
+    localparam real RUN_NS     = 300.0e3; // after the release: ten words at 100 kOhm
+    localparam real HELD_NS    = 20.0e3;  // READY low after the release
 
     // ------------------------------------------------------------------------
     // DUT
@@ -36,15 +40,16 @@ module counter_reset_tb;
     logic             rst_n = 1'b1;
     logic             q_idle = 1'bz;      // Q while rst_n is low
     logic             q_on  = 1'b0;       // Q from the model once released
+    logic             ready = 1'bz;       // READY of the macro
     wire              q_model, qn_model;
     wire              q = q_on ? q_model : q_idle;
     logic [WIDTH-1:0] word;
     logic             valid, overflow;
 
-    goomho_model dut (.q(q_model), .qn(qn_model));
+    goomho_model dut (.ready(ready), .q(q_model), .qn(qn_model));
 
     goomho_counter counter (
-        .clk(clk), .rst_n(rst_n), .q(q),
+        .clk(clk), .rst_n(rst_n), .q(q), .ready(ready),
         .word(word), .valid(valid), .overflow(overflow)
     );
 
@@ -103,14 +108,21 @@ module counter_reset_tb;
         unknown[1] = unknown_bits();
         samples[1] = 1;
 
-        #(HOLD_NS / 2.0);
+        #(HOLD_NS / 4.0);
+        ready = 1'bx;
+        #(HOLD_NS / 4.0);
         q_idle = 1'bx;
-        #(HOLD_NS / 2.0);
+        ready  = 1'b1;
+        #(HOLD_NS / 4.0);
+        ready = 1'b0;
+        #(HOLD_NS / 4.0);
         rst_n = 1'b1;
         q_on  = 1'b1;
         stage = 2;
 
-        #(RUN_NS);
+        #(HELD_NS);
+        ready = 1'b1;
+        #(RUN_NS - HELD_NS);
         stage = 0;
         $display("reset asserted: %0d unknown bits in %0d samples of %0d bits",
                  unknown[1], samples[1], BITS);

@@ -4,8 +4,9 @@
 // The real-number model drives Q at the design values (T = 16 Cf R, no
 // noise), and the counter counts it on a 16 MHz clock with a fixed phase to
 // Q. The bench times the model's Q rising edges itself and checks each word
-// against the clk cycles in the eight Q periods before it. Each case prints
-// one line, and the bench closes with a summary:
+// against the clk cycles in the eight Q periods before it. One signal is
+// the macro's READY: it holds the model and enters the counter. Each case
+// prints one line, and the bench closes with a summary:
 //
 //   case NAME pass: what was seen
 //   case NAME fail: what was seen
@@ -24,6 +25,22 @@
 //                                     change only with it
 //   stop_from_reset                   Q stopped from reset: overflow reports
 //                                     from the release on, 2^20 clocks apart
+//   release_from_hold                 counter released while READY holds the
+//                                     model, then READY rises: the first word
+//                                     is eight whole periods from the second
+//                                     rise after the release (DR-14)
+//   brownout_mid_window               READY low for 1 ms three periods into a
+//                                     window at 1 MOhm: nothing published
+//                                     while held, then whole windows (DR-14)
+//   ready_toggle_stopped              Q stopped, READY low for 70, 1 and 1 ms
+//                                     between stretches high: nothing
+//                                     published until an overflow report
+//                                     65.5 to 65.6 ms after the last release,
+//                                     then whole windows once Q runs
+//
+// READY is high in every other case. Any publication more than four clocks
+// into a READY-low interval (two for the synchroniser, one for the
+// register, one of margin) counts against the case that held it.
 //
 // Run by scripts/counter_bench.tcl (iverilog -g2012, vvp), which reads
 // these lines. No line holds an equals sign.
@@ -42,6 +59,8 @@ module counter_tb;
     localparam real OVER_MIN = 65.5e6;               // first overflow report after the
     localparam real OVER_MAX = 65.6e6;               // window start or the release, ns
     localparam real LIMIT_NS = 1.0e9;                // whole run, else no summary
+    localparam real HELD_NS  = 4.0 * CLK_NS;         // READY low this long: nothing published
+    localparam real BROWN_NS = 1.0e6;                // brown-out inside a window, 1 ms
 
     localparam logic [WIDTH-1:0] FULL = '1;
 
@@ -50,14 +69,15 @@ module counter_tb;
     // ------------------------------------------------------------------------
     logic             clk   = 1'b0;
     logic             rst_n = 1'b1;
+    logic             ready = 1'b1;                  // READY of the macro
     wire              q, qn;
     logic [WIDTH-1:0] word;
     logic             valid, overflow;
 
-    goomho_model dut (.q(q), .qn(qn));
+    goomho_model dut (.ready(ready), .q(q), .qn(qn));
 
     goomho_counter counter (
-        .clk(clk), .rst_n(rst_n), .q(q),
+        .clk(clk), .rst_n(rst_n), .q(q), .ready(ready),
         .word(word), .valid(valid), .overflow(overflow)
     );
 
@@ -86,8 +106,15 @@ module counter_tb;
         q_was = q;
     end
 
+    // READY-low intervals: the time of the last fall
+    real ready_fell = 0.0;
+    always @(negedge ready)
+        ready_fell = $realtime;
+
     // publications, read 0.1 ns after valid rises: time, word, overflow,
-    // and the index of the last Q rise before
+    // and the index of the last Q rise before; held counts those more than
+    // HELD_NS into a READY-low interval
+    int   held = 0;
     int   pubs = 0;
     real  pub_time[$];
     int   pub_word[$];
@@ -99,6 +126,8 @@ module counter_tb;
         pub_word.push_back(word);
         pub_over.push_back(overflow === 1'b1);
         pub_rise.push_back(rises.size() - 1);
+        if (ready === 1'b0 && $realtime - ready_fell > HELD_NS)
+            held = held + 1;
         pubs = pubs + 1;
     end
 
@@ -385,6 +414,122 @@ module counter_tb;
         report("stop_from_reset", pass, seen);
     endtask
 
+    // the first word after READY rises: within one count of eight nominal
+    // periods, and eight whole periods from the second Q rise after the
+    // release on (timed is the count of rises timed before the release, so
+    // the release edge is rise 1 and the first word ends at rise 10 or later)
+    task automatic check_first_after_release(input int first, input int timed, input real ohm,
+                                             inout bit pass, inout string seen);
+        real error;
+        int  at;
+        if (pubs <= first)
+            return;
+        error = pub_word[first] - 8.0 * period_ns(ohm) / CLK_NS;
+        at    = pub_rise[first] - timed + 1;
+        if (magnitude(error) >= 1.0 || pub_over[first] || at < 10)
+            pass = 1'b0;
+        seen = $sformatf("%s; first word %.3f counts from eight nominal periods, at rise %0d after the release",
+                         seen, error, at);
+    endtask
+
+    // counter released from reset while READY holds the model (Q low, VINT
+    // at the rail), then READY rises and Q rises with it
+    task automatic case_release_from_hold();
+        bit    pass;
+        string seen;
+        int    first, timed, held_before;
+        real   released;
+        settle(1.0e6);
+        ready = 1'b0;
+        #(2.0 * period_ns(1.0e6));
+        first       = pubs;
+        held_before = held;
+        rst_n       = 1'b1;
+        #(3.0 * period_ns(1.0e6));
+        timed    = rises.size();
+        released = $realtime;
+        ready    = 1'b1;
+        check_words(first, 2, 1.0e6, released, pass, seen);
+        check_first_after_release(first, timed, 1.0e6, pass, seen);
+        pass = pass && held == held_before;
+        seen = $sformatf("%s; %0d published while held", seen, held - held_before);
+        report("release_from_hold", pass, seen);
+    endtask
+
+    // READY low for 1 ms three periods and a third into a window at 1 MOhm:
+    // nothing published while held, word and overflow unchanged, and the
+    // words after the release whole windows that begin after it
+    task automatic case_brownout_mid_window();
+        bit    pass, came, kept;
+        string seen, kept_text;
+        int    first, timed, during;
+        real   released;
+        logic [WIDTH-1:0] word_before;
+        logic             over_before;
+        settle(1.0e6);
+        first = pubs;
+        rst_n = 1'b1;
+        wait_pub(first, 12.0 * period_ns(1.0e6), came);
+        wait_rises(3);
+        #(period_ns(1.0e6) / 3.0);
+        word_before = word;
+        over_before = overflow;
+        first       = pubs;
+        ready       = 1'b0;
+        #(BROWN_NS);
+        during   = pubs - first;
+        kept     = (word === word_before && overflow === over_before);
+        timed    = rises.size();
+        released = $realtime;
+        ready    = 1'b1;
+        check_words(pubs, 2, 1.0e6, released, pass, seen);
+        check_first_after_release(first + during, timed, 1.0e6, pass, seen);
+        pass = pass && came && during == 0 && kept && word_before != '0;
+        kept_text = "changed";
+        if (kept)
+            kept_text = "kept";
+        seen = $sformatf("%0d published while held, word %0d and overflow %0d %s; after the release %s",
+                         during, word_before, over_before, kept_text, seen);
+        report("brownout_mid_window", pass, seen);
+    endtask
+
+    // Q stopped (open sensor) from reset; READY high 40 ms, low 70 ms (more
+    // than the timeout), high 40 ms, low 1 ms, high 10 ms, low 1 ms, then
+    // high: nothing published before an overflow report 65.5 to 65.6 ms
+    // after the last release; then Q runs and the words are whole windows
+    task automatic case_ready_toggle_stopped();
+        bit    pass, came, words_pass;
+        string seen, words_seen;
+        int    first, quiet, held_before;
+        real   released;
+        settle(1.0e6);
+        dut.set_sensor(0.0);
+        #(5.0 * period_ns(1.0e6));
+        first       = pubs;
+        held_before = held;
+        rst_n       = 1'b1;
+        #(40.0e6);  ready = 1'b0;
+        #(70.0e6);  ready = 1'b1;
+        #(40.0e6);  ready = 1'b0;
+        #(1.0e6);   ready = 1'b1;
+        #(10.0e6);  ready = 1'b0;
+        #(1.0e6);
+        quiet    = pubs - first;
+        released = $realtime;
+        ready    = 1'b1;
+        check_overflows(first, 1, released, pass, seen);
+        if (pubs > first && pub_time[first] < released) begin
+            pass = 1'b0;
+            seen = {seen, "; a publication came before the last release"};
+        end
+        dut.set_sensor(1.0e6);
+        check_words(pubs, 2, 1.0e6, $realtime, words_pass, words_seen);
+        pass = pass && words_pass && quiet == 0 && held == held_before;
+        seen = $sformatf("%0d published before the last release, %0d while held; %s; once Q runs %s",
+                         quiet, held - held_before, seen, words_seen);
+        report("ready_toggle_stopped", pass, seen);
+    endtask
+
     // ------------------------------------------------------------------------
     // Control
     // ------------------------------------------------------------------------
@@ -410,14 +555,18 @@ module counter_tb;
             case_release("release_q_low", 1'b0);
             case_reset_mid_window();
             case_stop_mid_window();
+            case_release_from_hold();
+            case_brownout_mid_window();
             report("valid_pulse", pulses > 0 && long_total() == 0 && unknown_valid == 0,
                    $sformatf("%0d pulses, %0d longer than one clock, %0d changes to an unknown",
                              pulses, long_total(), unknown_valid));
             report("word_held", changes > 0 && silent_changes == 0,
                    $sformatf("%0d changes of word or overflow out of reset, %0d without valid",
                              changes, silent_changes));
-        end else
+        end else begin
             case_stop_from_reset();
+            case_ready_toggle_stopped();
+        end
 
         $display("summary: %0d cases, %0d failures", cases, failures);
         $finish;

@@ -40,8 +40,9 @@ module jitter_tb #(
         .q(q), .qn(qn)
     );
 
+    // READY is high: the model is never held
     goomho_counter counter (
-        .clk(clk), .rst_n(rst_n), .q(q),
+        .clk(clk), .rst_n(rst_n), .q(q), .ready(1'b1),
         .word(word), .valid(valid), .overflow(overflow)
     );
 

@@ -31,6 +31,13 @@
 // TRIP_NOISE_V referred to VINT, gives the period jitter. With no sensor
 // current (R open) Q holds its level.
 //
+// READY low holds the macro: the latch and the steering stay with Q low and
+// QN high, the source current drives VINT to its bottom rail (HOLD_RAIL_V)
+// and comparator L's output is set. At release the latch takes that set at
+// once, so Q rises with the release, the switch edge puts its charge, and
+// the first half period ramps from the rail to the turning point above VH;
+// the periods after it are the normal ones. READY is released by default.
+//
 // The defaults are the design's values: Cf = 2 pF, trips at 1.1 and 0.7 V,
 // V(SENSE) = 0.5 V, exact mirrors, no delay, leakage, charge or noise, which
 // give T = 16 Cf R. The model bench fits every parameter from the blocks.
@@ -79,8 +86,12 @@ module goomho_model #(
 
     // jitter
     parameter real    TRIP_NOISE_V = 0.0,  // rms noise at each trip, referred to VINT
-    parameter integer SEED         = 1
+    parameter integer SEED         = 1,
+
+    // hold
+    parameter real    HOLD_RAIL_V  = 0.0   // VINT while READY holds the macro, V
 ) (
+    input  logic ready = 1'b1,  // READY of the macro; 0 holds it
     output logic q,
     output logic qn
 );
@@ -242,15 +253,39 @@ module goomho_model #(
         end
     endtask
 
-    initial begin
-        q = 1'b1;
-        x = VL_TRIP;
+    // one half period after another, from the present Q and x
+    task automatic oscillate();
         forever begin
             noise = TRIP_NOISE_V * normal();
             run_half(q);
             // the switch edge puts its charge into VG: a step of -Q/Cf in x
             x = x - (q ? CHARGE_SRC : CHARGE_SNK) / CF;
             q = ~q;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Hold
+    // ------------------------------------------------------------------------
+    // READY low stops the oscillation at once: Q low, x at the bottom rail.
+    // At release comparator L has the latch set, so Q rises with the sink's
+    // switch charge and the first half ramps up from the rail.
+    initial begin
+        q = 1'b1;
+        x = VL_TRIP;
+        forever begin
+            if (ready !== 1'b0) begin
+                fork
+                    oscillate();
+                    wait (ready === 1'b0);
+                join_any
+                disable fork;
+            end
+            q = 1'b0;
+            x = HOLD_RAIL_V;
+            wait (ready !== 1'b0);
+            x = x - CHARGE_SNK / CF;
+            q = 1'b1;
         end
     end
 

@@ -849,8 +849,8 @@ namespace eval measure {
     variable counter_cases {
         running {words_100k words_1m words_20m release_q_high release_q_low
                  reset_mid_window stop_mid_window restart_after_overflow
-                 valid_pulse word_held}
-        stopped {stop_from_reset}
+                 release_from_hold brownout_mid_window valid_pulse word_held}
+        stopped {stop_from_reset ready_toggle_stopped}
     }
 }
 

@@ -21,18 +21,44 @@ set stopped [dict get $measure::counter_cases stopped]
 # ----------------------------------------------------------------------------
 # Bench cases
 # ----------------------------------------------------------------------------
-test counter-known {two failed cases of ten read 2, not 8} -body {
+test counter-known {three failed cases of twelve read 3, not 9} -body {
     measure::counter_failures [case_text counter_known.txt] $running
-} -result 2
+} -result 3
 
 test counter-order {the same lines in the other order read the same} -body {
     set lines [split [string trim [case_text counter_known.txt]] \n]
     measure::counter_failures [join [lreverse $lines] \n] $running
-} -result 2
+} -result 3
 
 test counter-all-pass {no failed case reads 0} -body {
-    measure::counter_failures "case stop_from_reset pass: two reports\nsummary: 1 cases, 0 failures" $stopped
+    measure::counter_failures "case stop_from_reset pass: two reports\ncase ready_toggle_stopped pass: none held\nsummary: 2 cases, 0 failures" $stopped
 } -result 0
+
+test counter-stopped-pass {the stopped group with both cases passed reads 0} -body {
+    measure::counter_failures [case_text counter_stopped_pass.txt] $stopped
+} -result 0
+
+test counter-stopped-fail {a failed ready_toggle_stopped beside a passed stop_from_reset reads 1} -body {
+    measure::counter_failures [case_text counter_stopped_known.txt] $stopped
+} -result 1
+
+test counter-stopped-order {the stopped lines in the other order read the same} -body {
+    set lines [split [string trim [case_text counter_stopped_known.txt]] \n]
+    measure::counter_failures [join [lreverse $lines] \n] $stopped
+} -result 1
+
+test counter-hold-verdicts {the two hold cases' verdicts swapped still read 3} -body {
+    set text [case_text counter_known.txt]
+    set flipped [string map {"case release_from_hold pass:" "case release_from_hold fail:"
+                             "case brownout_mid_window fail:" "case brownout_mid_window pass:"} $text]
+    list [measure::counter_failures $text $running] [measure::counter_failures $flipped $running]
+} -result {3 3}
+
+test counter-hold-both-fail {release_from_hold failed as well reads 4} -body {
+    set text [string map {"case release_from_hold pass:" "case release_from_hold fail:"
+                          "12 cases, 3 failures" "12 cases, 4 failures"} [case_text counter_known.txt]]
+    measure::counter_failures $text $running
+} -result 4
 
 test counter-missing {a case line left out fails, though the summary agrees} -body {
     measure::counter_failures [case_text counter_missing.txt] $running
@@ -42,15 +68,33 @@ test counter-garbled {a case line with no verdict text fails} -body {
     measure::counter_failures [case_text counter_garbled.txt] $running
 } -returnCodes error -match glob -result {*garbled case line: case words_1m pass}
 
+test counter-stopped-missing {ready_toggle_stopped left out fails, though the summary agrees} -body {
+    measure::counter_failures [case_text counter_stopped_missing.txt] $stopped
+} -returnCodes error -match glob -result {*ready_toggle_stopped was not printed*}
+
+test counter-stopped-garbled {a ready_toggle_stopped line with no verdict fails} -body {
+    measure::counter_failures [case_text counter_stopped_garbled.txt] $stopped
+} -returnCodes error -match glob -result {*garbled case line: case ready_toggle_stopped: 0 published*}
+
+test counter-hold-missing {brownout_mid_window left out fails} -body {
+    set lines [lsearch -all -inline -not -glob [split [case_text counter_known.txt] \n] {case brownout_mid_window *}]
+    measure::counter_failures [string map {"12 cases, 3 failures" "11 cases, 2 failures"} [join $lines \n]] $running
+} -returnCodes error -match glob -result {*brownout_mid_window was not printed*}
+
+test counter-hold-garbled {a release_from_hold line with its verdict lost fails} -body {
+    set text [string map {"case release_from_hold pass: " "case release_from_hold "} [case_text counter_known.txt]]
+    measure::counter_failures $text $running
+} -returnCodes error -match glob -result {*garbled case line: case release_from_hold 2 words*}
+
 test counter-no-summary {a log cut before its summary fails} -body {
     set lines [split [string trim [case_text counter_known.txt]] \n]
     measure::counter_failures [join [lrange $lines 0 end-2] \n] $running
 } -returnCodes error -match glob -result {*no summary line*}
 
 test counter-summary-odds {a summary at odds with the case lines fails} -body {
-    set text [string map {"10 cases, 2 failures" "10 cases, 0 failures"} [case_text counter_known.txt]]
+    set text [string map {"12 cases, 3 failures" "12 cases, 0 failures"} [case_text counter_known.txt]]
     measure::counter_failures $text $running
-} -returnCodes error -match glob -result {*the lines hold 10 cases, 2 failures*}
+} -returnCodes error -match glob -result {*the lines hold 12 cases, 3 failures*}
 
 test counter-twice {a case printed twice fails} -body {
     measure::counter_failures "case stop_from_reset pass: one\ncase stop_from_reset fail: two\nsummary: 2 cases, 1 failures" $stopped

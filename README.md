@@ -102,11 +102,14 @@ The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Ic
 | clk | input | 1 | 16 MHz count clock |
 | rst_n | input | 1 | asynchronous reset, active low, released on a clock edge |
 | q | input | 1 | Q of the macro, asynchronous to clk, through a two-flop synchroniser |
+| ready | input | 1 | READY of the macro (high once VDD is good), asynchronous to clk, through its own two-flop synchroniser, reset low |
 | word | output | 20 | clk cycles in the last eight Q periods (4096 at 1 MOhm) |
 | valid | output | 1 | one-cycle pulse when word is updated |
 | overflow | output | 1 | word saturated at 2^20 - 1, held with word |
 
 The window runs from a rising edge of the synchronised Q to the eighth after it, and the next window starts on that same edge. After reset the first window opens only on a rising edge after a sampled low, so a reset released while Q is high cannot start a short window. A count that reaches 2^20 - 1 (65.5 ms, about 256 MOhm) publishes the saturated word with overflow and valid, and the count also runs while waiting for an edge, so a stopped Q (an open sensor) is reported every 2^20 clocks from reset on. The datasheet, section 7, gives its timing.
+
+While the synchronised ready is low the counter drops an open window without publishing it, keeps word and overflow, and holds the count at 0, so a hold publishes nothing and reports no overflow; the 2^20-clock timeout runs from the release. After ready rises the first rise of Q and the whole period it begins are discarded, and the window opens on the second rise (DR-14). A counter released from reset with ready already high opens on the first rise after a sampled low, as before. The counter bench checks a release from the hold, a 1 ms brown-out inside a window at 1 MOhm and ready toggling while Q is stopped (cases release_from_hold, brownout_mid_window, ready_toggle_stopped).
 
 ## Verification notes
 
