@@ -420,3 +420,13 @@ stopped with "column 6 never crosses 0.9" (model bench, tt). The loop
 figures now read columns 1, 3, 5, 7, 9 and 11, and the test loop-known in
 tests/model.test builds the file as wrdata writes it, with unequal delays
 at the two thresholds, so a swapped or shifted column fails.
+
+45. Planted fault counter_seven_periods: context lost under the READY change
+----------------------------------------------------------------------------
+Adding READY to rtl/goomho_counter.sv changed two context lines around
+the window's last-period index (the comment above it and the discard
+flag beside open), so tests/faults/counter_seven_periods.patch applied
+only with fuzz 2 under patch and not at all under git apply ("patch does
+not apply"). Its hunk was rebased on the new file with its text
+unchanged; applied to a copy of the commit it now reads failures = 10
+(counter bench, three of them the new hold cases).
