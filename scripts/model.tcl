@@ -13,6 +13,12 @@ namespace eval model {
     variable resistances {1e5 1e6 2e7}
     # run names of the resistances in printed figures
     variable tags {100k 1m 20m}
+    # whole-circuit points beside the 1 MOhm run, each a run of its own that
+    # no fit reads, and the tags of their printed figures
+    variable points {1e5 3e5 3e6 1e7 2e7}
+    variable point_tags {100k 300k 3m 10m 20m}
+    # the points that the row model_unfitted holds
+    variable unfitted {3e5 3e6 1e7}
 }
 
 # ----------------------------------------------------------------------------
@@ -89,6 +95,67 @@ proc model::all_in {items set} {
 proc model::run_ngspice {deck log} {
     set folder [file dirname $deck]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} message]
+    return [check_log $deck $log $status]
+}
+
+# Starts ngspice on a deck in its own folder and returns at once, with a
+# handle for finish_ngspice: the run's channel, deck and log.
+proc model::start_ngspice {deck log} {
+    set folder [file dirname $deck]
+    set channel [open |[list sh -c "cd '$folder' && exec ngspice -b '[file tail $deck]' > '$log' 2>&1"] r]
+    return [list $channel $deck $log]
+}
+
+# Waits for a run that start_ngspice began and checks it as run_ngspice
+# does.
+proc model::finish_ngspice {handle} {
+    lassign $handle channel deck log
+    set status [catch {close $channel} message]
+    return [check_log $deck $log $status]
+}
+
+# Ends a run that start_ngspice began, by its process id, and waits for it.
+proc model::stop_ngspice {handle} {
+    set channel [lindex $handle 0]
+    foreach id [pid $channel] {
+        catch {exec kill $id}
+    }
+    catch {close $channel}
+}
+
+# Runs decks side by side while body runs in the caller (each deck one
+# ngspice process of one thread, body one more); waits for every run, and
+# fails if any failed or body failed, ending then the runs still going.
+# runs is a list of deck and log pairs.
+proc model::run_beside {runs body} {
+    set handles {}
+    set status [catch {
+        foreach run $runs {
+            lassign $run deck log
+            lappend handles [start_ngspice $deck $log]
+        }
+        uplevel 1 $body
+    } message options]
+    if {$status} {
+        foreach handle $handles {
+            stop_ngspice $handle
+        }
+        return -options $options $message
+    }
+    set failures {}
+    foreach handle $handles {
+        if {[catch {finish_ngspice $handle} failure]} {
+            lappend failures $failure
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+}
+
+# The checks of a finished run: a missing log, a non-zero exit status or an
+# error line in the log fails. Returns the log.
+proc model::check_log {deck log status} {
     if {![file readable $log]} {
         error "model: ngspice left no log for $deck"
     }
@@ -104,6 +171,29 @@ proc model::run_ngspice {deck log} {
         }
     }
     return $log
+}
+
+# A deck's text with its line `.param NAME = ...` set to value. The line
+# must stand once in the text.
+proc model::with_parameter {text name value} {
+    if {![measure::finite $value]} {
+        error "model: parameter $name is not a number: $value"
+    }
+    set lines [split $text \n]
+    set found {}
+    set k 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key]
+            && [string equal -nocase $key $name]} {
+            lappend found $k
+        }
+        incr k
+    }
+    if {[llength $found] != 1} {
+        error "model: the deck sets $name [llength $found] times, not once"
+    }
+    lset lines [lindex $found 0] ".param $name = [format %.9g $value]"
+    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -303,4 +393,44 @@ proc model::agreement_pct {model transistors} {
         error "model: periods must be positive"
     }
     return [expr {100.0 * abs($model - $transistors) / $transistors}]
+}
+
+# Signed error of the model against the transistors, (Tm - Tt) / Tt in
+# percent.
+proc model::error_pct {model transistors} {
+    agreement_pct $model $transistors
+    return [expr {100.0 * ($model - $transistors) / $transistors}]
+}
+
+# The largest magnitude of a list of errors in percent. An empty list or
+# one that is not all numbers fails.
+proc model::worst_pct {errors} {
+    if {[llength $errors] == 0} {
+        error "model: no errors to take the worst of"
+    }
+    set worst 0.0
+    foreach value $errors {
+        if {![measure::finite $value]} {
+            error "model: not a number: $value"
+        }
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------------
+# Whole-circuit points
+# ----------------------------------------------------------------------------
+
+# Period of a whole-circuit point run in folder (model_point.spice): the
+# log must name the resistance expected, within 1 ppm, and the last whole
+# period of Q is read at level as the linearity bench reads it.
+proc model::point_period {folder resistance level} {
+    set figures [measure::read_figures [file join $folder model_point.log]]
+    set printed [measure::figure $figures rsense_ohm]
+    if {$resistance <= 0 || abs($printed / $resistance - 1.0) > 1e-6} {
+        error "model: the point in $folder ran at $printed ohm, not $resistance"
+    }
+    return [measure::last_period \
+        [measure::read_table [file join $folder model_point_q.txt]] $level]
 }

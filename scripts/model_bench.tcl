@@ -12,9 +12,15 @@
 #   model_cf     Cf between VG and VINT
 #   model_chain  loop delay, integrator lag and switch charge at 3 slopes
 #   osc          the whole circuit at 1 MOhm
+#   model_point  the whole circuit at 100k, 300k, 3M, 10M and 20M, one
+#                run each in a folder point_TAG, all five side by side
+#                with the runs above (six ngspice processes at most)
 #
-# fits the model's parameters, prints each of them, runs the model at
-# 1 MOhm in Icarus and prints agreement_pct = |Tm - Tt| / Tt in percent.
+# fits the model's parameters, prints each of them, runs the model in
+# Icarus and prints agreement_pct = |Tm - Tt| / Tt in percent at 1 MOhm,
+# the fitted point. At the five other points, which no fit reads, it prints
+# the model and transistor periods and the signed error (Tm - Tt) / Tt, and
+# unfitted_pct, the largest |error| at 300k, 3M and 10M.
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
@@ -32,6 +38,21 @@ proc simulate {bench} {
     return [model::run_ngspice $deck [file join $folder $bench.log]]
 }
 
+# The deck of one whole-circuit point, in a folder of its own; returns the
+# deck and log pair for model::run_beside.
+proc point_run {tag resistance} {
+    global root folder header netlist
+    set text [model::prepare_deck [file join $root benches model_point.spice] $header $netlist]
+    set text [model::with_parameter $text rsense $resistance]
+    set work [file join $folder point_$tag]
+    file mkdir $work
+    set deck [file join $work model_point.spice]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    return [list $deck [file join $work model_point.log]]
+}
+
 proc main {} {
     global root folder header netlist
     set folder [file normalize [setting SIGNOFF_DIR]]
@@ -46,8 +67,15 @@ proc main {} {
     # ------------------------------------------------------------------------
     # Blocks
     # ------------------------------------------------------------------------
-    foreach bench {model_dc model_leak trip model_cf model_chain osc} {
-        simulate $bench
+    # the whole-circuit points run beside the block runs, the longest first
+    set runs {}
+    foreach tag [lreverse $model::point_tags] resistance [lreverse $model::points] {
+        lappend runs [point_run $tag $resistance]
+    }
+    model::run_beside $runs {
+        foreach bench {model_dc model_leak trip model_cf model_chain osc} {
+            simulate $bench
+        }
     }
 
     # Cf, from 1 A AC into VG
@@ -97,6 +125,12 @@ proc main {} {
     set transistors [measure::last_period \
         [measure::read_table [file join $folder osc_q.txt]] 0.81]
 
+    # the whole circuit at the points that no fit reads
+    set point_periods {}
+    foreach tag $model::point_tags resistance $model::points {
+        lappend point_periods [model::point_period [file join $folder point_$tag] $resistance 0.81]
+    }
+
     # ------------------------------------------------------------------------
     # Parameters
     # ------------------------------------------------------------------------
@@ -140,11 +174,33 @@ proc main {} {
     # ------------------------------------------------------------------------
     # Model against transistors
     # ------------------------------------------------------------------------
-    set periods [model::run_model $root $folder {1e6} [model::parameter_text $parameters]]
+    # 1 MOhm first, so that its period is the one of a run at 1 MOhm alone
+    set periods [model::run_model $root $folder [concat 1e6 $model::points] \
+        [model::parameter_text $parameters]]
     set period [lindex $periods 0 1]
     say model_period_us [expr {1e6 * $period}]
     say transistor_period_us [expr {1e6 * $transistors}]
     say agreement_pct [model::agreement_pct $period $transistors]
+
+    set unfitted {}
+    foreach tag $model::point_tags resistance $model::points \
+            pair [lrange $periods 1 end] measured $point_periods {
+        lassign $pair ohm modelled
+        if {abs($ohm / $resistance - 1.0) > 1e-6} {
+            error "model bench: the model ran at $ohm ohm, not $resistance"
+        }
+        set error [model::error_pct $modelled $measured]
+        say model_period_${tag}_us [expr {1e6 * $modelled}]
+        say transistor_period_${tag}_us [expr {1e6 * $measured}]
+        say error_${tag}_pct $error
+        if {$resistance in $model::unfitted} {
+            lappend unfitted $error
+        }
+    }
+    if {[llength $unfitted] != [llength $model::unfitted]} {
+        error "model bench: [llength $unfitted] unfitted points, not [llength $model::unfitted]"
+    }
+    say unfitted_pct [model::worst_pct $unfitted]
 }
 
 if {[catch main message]} {

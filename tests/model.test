@@ -190,4 +190,116 @@ test agreement-zero {a period of zero fails} -body {
     model::agreement_pct 32e-6 0.0
 } -returnCodes error -match glob -result {*positive*}
 
+test error-signed {1 % high and 1 % low keep their signs} -body {
+    list [near [model::error_pct 32.32e-6 32.0e-6] 1.0 1e-9] \
+        [near [model::error_pct 31.68e-6 32.0e-6] -1.0 1e-9]
+} -result {1 1}
+
+test error-order {model and transistors swapped read against the transistors} -body {
+    list [near [model::error_pct 101.0 100.0] 1.0 1e-9] \
+        [near [model::error_pct 100.0 101.0] [expr {-100.0 / 101.0}] 1e-9]
+} -result {1 1}
+
+test error-zero {a period of zero fails} -body {
+    model::error_pct 32e-6 0.0
+} -returnCodes error -match glob -result {*positive*}
+
+test worst-known {the largest magnitude, a negative one, wherever it stands} -body {
+    list [model::worst_pct {0.5 -1.5 1.0}] [model::worst_pct {-1.5 1.0 0.5}] \
+        [model::worst_pct {1.0 0.5 -1.5}]
+} -result {1.5 1.5 1.5}
+
+test worst-positive {a larger positive error after a smaller negative one} -body {
+    list [model::worst_pct {-0.2 0.7}] [model::worst_pct {0.7 -0.2}]
+} -result {0.7 0.7}
+
+test worst-empty {no errors fail} -body {
+    model::worst_pct {}
+} -returnCodes error -match glob -result {*no errors*}
+
+test worst-garbled {a word among the errors fails} -body {
+    model::worst_pct {0.5 nan 0.2}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Whole-circuit points
+# ----------------------------------------------------------------------------
+test parameter-known {the one .param line set, the rest kept} -body {
+    model::with_parameter "* deck\n.param rsense = 1meg\n.csparam rsense = {rsense}\n.end" rsense 3e5
+} -result "* deck\n.param rsense = 300000\n.csparam rsense = {rsense}\n.end"
+
+test parameter-missing {a deck that does not set the parameter fails} -body {
+    model::with_parameter "* deck\n.param other = 1\n.end" rsense 3e5
+} -returnCodes error -match glob -result {*0 times*}
+
+test parameter-twice {a deck that sets it twice fails} -body {
+    model::with_parameter "* deck\n.param rsense = 1\n.PARAM RSENSE=2\n.end" rsense 3e5
+} -returnCodes error -match glob -result {*2 times*}
+
+test parameter-garbled {a value that is not a number fails} -body {
+    model::with_parameter "* deck\n.param rsense = 1meg\n.end" rsense 3meg
+} -returnCodes error -match glob -result {*not a number*}
+
+test point-known {the last period, 9.6 us, not the first of 10.2 us} -body {
+    near [model::point_period [file join $cases model_point_known] 3e6 0.81] 9.6e-6 1e-12
+} -result 1
+
+test point-other-resistance {a run at another resistance fails} -body {
+    model::point_period [file join $cases model_point_known] 1e7 0.81
+} -returnCodes error -match glob -result {*not 1e7*}
+
+test point-garbled {a garbled waveform fails} -body {
+    model::point_period [file join $cases model_point_garbled] 3e6 0.81
+} -returnCodes error -match glob -result {*not a number*}
+
+test point-missing {a point that left no log fails} -body {
+    model::point_period [file join $cases no_such_point] 3e6 0.81
+} -returnCodes error -match glob -result {*no log*}
+
+# two copies of a case deck in a folder of the test's own, as deck and log
+# pairs for run_beside
+proc beside_runs {folder decks} {
+    global cases
+    file mkdir $folder
+    set runs {}
+    set k 0
+    foreach deck $decks {
+        incr k
+        set copy [file join $folder run$k.spice]
+        file copy -force [file join $cases $deck] $copy
+        lappend runs [list $copy [file join $folder run$k.log]]
+    }
+    return $runs
+}
+
+test beside-known {two runs beside a body, each log complete} -constraints ngspice -setup {
+    set folder [makeDirectory model_beside_known]
+} -body {
+    set runs [beside_runs $folder {model_beside_good.spice model_beside_good.spice}]
+    set seen 0
+    model::run_beside $runs {set seen 1}
+    list $seen [dict get [measure::read_figures [lindex $runs 0 1]] half_v] \
+        [dict get [measure::read_figures [lindex $runs 1 1]] half_v]
+} -cleanup {
+    removeDirectory model_beside_known
+} -result {1 0.5 0.5}
+
+test beside-failed-run {one failed run among good ones fails, named} -constraints ngspice -setup {
+    set folder [makeDirectory model_beside_failed]
+} -body {
+    set runs [beside_runs $folder {model_beside_good.spice model_beside_bad.spice}]
+    model::run_beside $runs {}
+} -cleanup {
+    removeDirectory model_beside_failed
+} -returnCodes error -match glob -result {*ngspice failed on *run2.spice*}
+
+test beside-failed-body {a body that fails fails the whole, runs or no runs} -constraints ngspice -setup {
+    set folder [makeDirectory model_beside_body]
+} -body {
+    set runs [beside_runs $folder {model_beside_good.spice}]
+    model::run_beside $runs {error "block run failed"}
+} -cleanup {
+    removeDirectory model_beside_body
+} -returnCodes error -result {block run failed}
+
 cleanupTests
