@@ -101,6 +101,8 @@ startup, fourth period (%)                 0.0010    0.0001    0.0004    1 max  
 leakage into VG at 70 C (pA)               1.94      1.76      2.12      25 max        schematic blocks
 model, agreement at 1 MOhm (%)             0.064     0.096     0.097     2 max         model against core
                                                                                        extracted
+model_unfitted, 300k, 3M, 10M (%)          0.296     0.258     0.192     2 max         model against core
+                                                                                       extracted
 counter, bench failures                    0                             0             RTL, Icarus
 counter_reset, unknown output bits         0                             0             RTL, Icarus
 flow_violations                            0                             0             routed counter
@@ -252,6 +254,15 @@ whole circuit at 1 MOhm (osc.spice). It fits the parameters, runs the
 model at 1 MOhm in Icarus and prints ``|Tm - Tt| / Tt``. The parameters at
 each corner are listed below (sign-off).
 
+The switch charges, delays and lag come from the chain at 1 MOhm, so the
+agreement there is partly the model's own fit. The same bench therefore
+also runs the whole circuit at 100k, 300k, 3M, 10M and 20M
+(model_point.spice, core extracted, with the start, length and step limit
+of linearity.spice, one ngspice process each, side by side with the block
+runs); no fit reads these periods. The project row model_unfitted holds
+the largest ``|Tm - Tt| / Tt`` at 300k, 3M and 10M within 2 %; the 100k
+and 20M points are printed and held by no row.
+
 =============================  ========  ========  ========
 Model parameter                tt        ss_cold   ff_hot
 =============================  ========  ========  ========
@@ -282,6 +293,29 @@ Model period at 1 MOhm (us)    32.314    36.390    28.454
 Whole circuit at 1 MOhm (us)   32.335    36.425    28.482
 Agreement (%)                  0.064     0.096     0.097
 =============================  ========  ========  ========
+
+Model and whole-circuit periods at each point, and the signed error
+``(Tm - Tt) / Tt``, from `signoff sim signoff/goomho.toml model --corner
+CORNER` on commit c6fb65c (model against core extracted):
+
+==========  ==========================  ==========================  ==========================
+R           tt: Tm / Tt (us), error     ss_cold: Tm / Tt, error     ff_hot: Tm / Tt, error
+==========  ==========================  ==========================  ==========================
+100k        3.4882 / 3.4965, -0.236 %   3.9297 / 3.9442, -0.368 %   3.0782 / 3.0871, -0.288 %
+300k        9.9042 / 9.9178, -0.137 %   11.154 / 11.183, -0.258 %   8.7279 / 8.7410, -0.150 %
+1M (fit)    32.314 / 32.335, -0.064 %   36.390 / 36.425, -0.096 %   28.454 / 28.482, -0.097 %
+3M          96.006 / 96.291, -0.296 %   108.17 / 108.43, -0.239 %   84.561 / 84.724, -0.192 %
+10M         319.42 / 319.49, -0.023 %   359.88 / 359.52, +0.100 %   281.16 / 281.31, -0.052 %
+20M         638.77 / 637.74, +0.161 %   719.65 / 718.02, +0.228 %   562.08 / 561.61, +0.083 %
+==========  ==========================  ==========================  ==========================
+
+model_unfitted reads 0.296, 0.258 and 0.192 % at tt, ss_cold and ff_hot,
+the row's worst at 3M or 300k. The whole-circuit periods equal those of
+the linearity bench to its five printed digits (`signoff sim` at tt). The
+five points add about 55 s of CPU to the bench at each corner and no wall
+time: at tt the bench took 88.9 s wall and 89.6 s CPU before and 87.6 s
+wall and 146.4 s CPU after, at ss_cold 90.5 and 90.9 s before and 86.8
+and 141.1 s after (each run alone on the 8-core machine).
 
 The negative delays at the 20 MOhm slope are real: the delay runs from
 the trip point of the comparator bench, and in the whole circuit the VCM

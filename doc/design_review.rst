@@ -222,3 +222,13 @@ below.
        sensor_open_edges and sensor_open_supply (sign-off)
      - met: at most 54.2 % of the 100 kOhm period from 50 kOhm to a
        short, no rise, at most 32.6 uA shorted and 8.5 uA open
+   * - RV-8
+     - the model's agreement is taken at 1 MOhm, where its switch charges,
+       delays and lag are read, so it is partly its own fit
+     - moderate
+     - the model bench also runs the whole circuit at 100k, 300k, 3M,
+       10M and 20M, periods that no fit reads
+     - row model_unfitted (project), model bench at every corner on
+       commit c6fb65c; tests in tests/model.test
+     - met: 0.296, 0.258 and 0.192 % at tt, ss_cold and ff_hot against
+       2 %; 100k reads -0.24 to -0.37 %, 20M +0.08 to +0.23 %

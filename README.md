@@ -41,6 +41,7 @@ The table below gives each row of the specification with its worst figure over t
 | startup: fourth period | 0.0010 % | 1 % max | tt | core extracted | sign-off | met |
 | leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | sign-off | met |
 | model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | sign-off | met |
+| model_unfitted: model against transistors at 300k, 3M, 10M (project row) | 0.296 % | 2 % max | tt | model against core extracted | model bench, commit c6fb65c | met |
 | counter: bench failures | 0 | 0 | logic | RTL around the model, Icarus | sign-off | met |
 | counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | sign-off | met |
 | flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | sign-off | met |
