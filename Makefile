@@ -80,8 +80,9 @@ halfstep: layout
 
 # the model bench at each corner, then the model from 100 kOhm to 100 MOhm
 # at each corner's parameters, recorded in doc/model_sweep.md
+# one corner at a time: each model bench runs up to six simulations at once
 sweep: layout
-	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
+	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 1 -I{} sh -c \
 	    'signoff sim $(CONFIG) model --corner {} -j 1 --out build/runs/model.{} > build/runs/model.{}.log 2>&1 || \
 	        { cat build/runs/model.{}.log; exit 1; }'
 	@{ echo "Model sweeps"; echo "============"; echo; \
