@@ -55,7 +55,8 @@ RINT   vint_src vint     1k
 XBIAS  ibias nb pb vdd_bias 0 goomho_bias
 XCMPH  vint vh r nb pb vdd_dut 0 goomho_comparator
 XCMPL  vl vint s nb pb vdd_dut 0 goomho_comparator
-XLATCH s r q qn vdd_dut 0 goomho_latch
+* hold input low: the latch runs as in the macro with VDD good
+XLATCH s r 0 q qn vdd_dut 0 goomho_latch
 
 * ----------------------------------------------------------------------------
 * Load

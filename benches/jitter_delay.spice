@@ -34,7 +34,8 @@ CSENSOR SENSE  0      5p
 XCORE   ID VG VINT VH VL DRIVE DRIVE NB PB VDD 0 goomho_core
 XCOMPH  VINT   VH     R      NB PB VDD 0 goomho_comparator
 XCOMPL  VL     VINT   S      NB PB VDD 0 goomho_comparator
-XLATCH  S R Q QN VDD 0 goomho_latch
+* hold input low: the latch runs as in the macro with VDD good
+XLATCH  S R 0 Q QN VDD 0 goomho_latch
 CWVINT  VINT   0      20f
 CWS     S      0      3f
 CWR     R      0      3f

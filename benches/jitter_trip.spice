@@ -51,7 +51,8 @@ VPRH    VINTH  VINT   0 ac 1
 VPRL    VINTL  VINT   0 ac 1
 XCOMPH  VINTH  VH     R      NB PB VDD 0 goomho_comparator
 XCOMPL  VL     VINTL  S      NB PB VDD 0 goomho_comparator
-XLATCH  S R Q QN VDD 0 goomho_latch
+* hold input low: the latch runs as in the macro with VDD good
+XLATCH  S R 0 Q QN VDD 0 goomho_latch
 
 * ---------------------------------------------------------------------------
 * Load

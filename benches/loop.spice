@@ -49,7 +49,8 @@ XINT    VG VINT VCF VH VL NB PB VDD 0 goomho_integrator
 RDC     VINT   VG     100G
 XCH     VINT VH R NB PB VDD 0 goomho_comparator
 XCL     VL VINT S NB PB VDD 0 goomho_comparator
-XLAT    S R Q QN VDD 0 goomho_latch
+* hold input low: the latch runs as in the macro with VDD good
+XLAT    S R 0 Q QN VDD 0 goomho_latch
 XSTEER  ISRC ISNK VG VG VINT 0 VDD VDD 0 goomho_steer
 XMC     IDC ISRC ISNK NB PB VDD 0 goomho_mirror
 IDC     IDC    0      5u

@@ -67,6 +67,8 @@ VL      input      0.7 V           1 kOhm series, 2 pF pin load
 IBIAS   input      100 nA in       current source, 1 GOhm and 1 pF across
 SENSE   analog     0.5 V           sensor R to VSS with 5 pF across
 Q, QN   output     CMOS levels     20 fF each, plus a counter input on Q
+READY   output     CMOS levels     20 fF, plus a counter input; high once
+                                   VDD is good
 ======  =========  ==============  ==========================================
 
 The counter's pins are listed in section 7.
@@ -499,21 +501,22 @@ The row stays printed as unmet with its best figure.
 Each block is one subcircuit in cells/. The figures below come from
 `make blocks` (doc/block_figures.md) on the schematic at tt, 1.8 V.
 
-=================  ==========================================  ============
-Block              Function                                    Current
-=================  ==========================================  ============
-goomho_bias        100 nA master, NB and PB gate lines         0.2 uA
-goomho_vtoi        Miller OTA with tracking tail, slew boosts  0.53 uA + Is
-                   and current limit
-goomho_mirror      PMOS 10:1:1 and NMOS 1:1 LV cascodes,       Is/5 + 0.2 uA
-                   256 um^2 units
-goomho_steer       switches into VG, dump switches into VINT,  dynamic
-                   gate drivers
-goomho_integrator  Miller OTA, Cf, VCM divider                 2.86 uA
-goomho_comparator  three-stage continuous-time, two instances  4.32 uA with
-                                                               the latch
-goomho_latch       NOR SR latch with buffers                   leakage
-=================  ==========================================  ============
+===================  ==========================================  ============
+Block                Function                                    Current
+===================  ==========================================  ============
+goomho_bias          100 nA master, NB and PB gate lines         0.2 uA
+goomho_vtoi          Miller OTA with tracking tail, slew boosts  0.53 uA + Is
+                     and current limit
+goomho_mirror        PMOS 10:1:1 and NMOS 1:1 LV cascodes,       Is/5 + 0.2 uA
+                     256 um^2 units
+goomho_steer         switches into VG, dump switches into VINT,  dynamic
+                     gate drivers
+goomho_integrator    Miller OTA, Cf, VCM divider                 2.86 uA
+goomho_comparator    three-stage continuous-time, two instances  4.32 uA with
+                                                                 the latch
+goomho_latch         NOR SR latch with buffers and hold input    leakage
+goomho_supply_good   supply-good detector (supply_good bench)    0.115 uA
+===================  ==========================================  ============
 
 The comparator trip points spread by 1.84, 1.78 and 2.00 mV (H) and
 1.62, 1.57 and 1.72 mV (L) at tt, ss_cold and ff_hot (trip bench, 40
@@ -634,7 +637,46 @@ Malcovati and Baschirotto (IEEE JSSC, July 2007) with these changes.
   paper's title names a 16-bit word; the narrower range needs 4096 counts
   at 1 MOhm and 81920 at 20 MOhm.
 
-13. Records and open items
+13. Power-up hold
+-----------------
+
+The supply-good detector holds the latch reset (Q low, QN high) and READY
+low until VDD passes its release, and holds them again below the release
+less its hysteresis. Its threshold is Vsg(P) + Vgs(Nlvt) + Vgs(N) -
+Vsg(Plvt) of four kit devices in weak inversion over a 9 MOhm poly
+resistor. It takes no reference, so the release does not move when VREF,
+VH, VL and IBIAS arrive. Each corner's release must lie above the good
+supply of the low-supply sweep record (make low_supply),
+from which the 1 MOhm period is within 0.2 % of the period at the
+corner's own supply, and below 1.60 V.
+
+The figures below come from the supply_good bench (the detector alone,
+loaded by the latch and the READY pin, 1 V/ms up and down, schematic) and
+the supply_good_refs bench (the whole macro with SENSE open on a 1 ms
+ramp, core extracted), each run once with `signoff sim` at each corner.
+
+=====================================  =======  =======  =======  ===========
+Figure                                 tt       ss_cold  ff_hot   Limit
+=====================================  =======  =======  =======  ===========
+Good supply from the sweep (V)         1.56     1.55     1.52
+Release (V)                            1.582    1.559    1.593    1.60 max
+Hold (V)                               1.491    1.465    1.499
+Hysteresis (mV)                        90.9     93.9     94.0     30 min
+Supply current at own supply (uA)      0.115    0.061    0.300    0.3 at tt
+READY release, references present (V)  1.586    1.563    1.597
+READY release, references ramping (V)  1.586    1.563    1.597
+READY release, references late (V)     1.586    1.563    1.595
+=====================================  =======  =======  =======  ===========
+
+On supply ramps of 10 us, 100 us and 1 ms to the corner's own supply the
+detector alone releases at 1.78, 1.63 and 1.59 V at tt, 1.62, 1.61 and
+1.56 V at ss_cold, and 1.77, 1.63 and 1.60 V at ff_hot (schematic, run by
+hand, not in CI): a fast ramp releases late, never early, and Q stays
+low while held. With VDD good the latch switches as before: the period
+at 1 MOhm and tt reads 32.335 us with and without the detector wired in
+(osc bench, core extracted).
+
+14. Records and open items
 --------------------------
 
 The design review findings DR-1 to DR-9, the cases 2-1 to 2-3 of the

@@ -420,3 +420,30 @@ stopped with "column 6 never crosses 0.9" (model bench, tt). The loop
 figures now read columns 1, 3, 5, 7, 9 and 11, and the test loop-known in
 tests/model.test builds the file as wrdata writes it, with unequal delays
 at the two thresholds, so a swapped or shifted column fails.
+
+45. Supply-good detector: a threshold that tracks the devices
+-------------------------------------------------------------
+The low-supply sweep puts the good supply of every corner between 1.52
+and 1.56 V (tt 1.56 V, ss_cold 1.55 V, ff_hot 1.52 V), so the release
+must sit within about 40 mV of 1.58 V at tt and ss_cold. The first
+detector, a PMOS diode and an NMOS diode over a poly resistor with an
+NMOS on the stack deciding against a copy of its current, released near
+Vsg(P) + 2 Vgs(N): on a 2 ms ramp its hold points read 1.31, 1.42 and
+1.14 V at tt, ss_cold and ff_hot, a spread of 0.28 V (schematic, detector
+alone). No level of that sum fits all three windows. The sum now carries
+a lvt PMOS follower, Vsg(P) + Vgs(Nlvt) + Vgs(N) - Vsg(Plvt); the lvt
+PMOS moves about twice as far over the corners as the other devices and
+cancels their drift.
+
+46. Supply-good detector: the follower over-corrected
+-----------------------------------------------------
+With the lvt follower, dense stack devices (W/L = 2) and a dense follower
+(W/L = 4), the release read 1.727, 1.655 and 1.773 V at tt, ss_cold and
+ff_hot: ss_cold 72 mV low and ff_hot 46 mV high (schematic, detector
+alone, 2 ms ramp). The stack current is the voltage on the resistor, which
+is the follower's output less its Vsg, so the lvt PMOS's swing reached
+the stack a second time through its current. The stack diodes now run at
+W/L = 8 in weak inversion, whose lower density adds temperature drift of
+the right sign, the follower at W/L = 20, and the deciding NMOS at
+L = 8 um, which raises the resistor's voltage and so halves the current's
+share. The release reads 1.582, 1.559 and 1.593 V.

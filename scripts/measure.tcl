@@ -1178,3 +1178,69 @@ proc measure::thermal_ratio {density gain feed_ohm temp_c} {
     set expected [expr {sqrt(4.0 * $boltzmann * ($temp_c + 273.15) * $resistance)}]
     return [expr {$density / $expected}]
 }
+
+# ----------------------------------------------------------------------------
+# Supply-good detector
+# ----------------------------------------------------------------------------
+
+# Supplies at which an output (column) crosses half the supply (column
+# supply_column) in the given direction, once the supply is above floor:
+# a list of supplies, linearly interpolated, in time order.
+proc measure::switch_supplies {rows supply_column column edge floor} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not $edge"
+    }
+    set result {}
+    set previous {}
+    foreach row $rows {
+        set supply [lindex $row $supply_column]
+        set excess [expr {[lindex $row $column] - 0.5 * $supply}]
+        if {$previous ne {} && $supply > $floor && [lindex $previous 0] > $floor} {
+            lassign $previous supply0 excess0
+            set up [expr {$excess0 < 0.0 && $excess >= 0.0}]
+            set down [expr {$excess0 > 0.0 && $excess <= 0.0}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                lappend result [expr {$supply0 + ($supply - $supply0) * $excess0 / ($excess0 - $excess)}]
+            }
+        }
+        set previous [list $supply $excess]
+    }
+    return $result
+}
+
+# The one supply at which the output switches in the given direction; none
+# or more than one is an error, since a second switch is a glitch.
+proc measure::switch_supply {rows supply_column column edge floor} {
+    set supplies [switch_supplies $rows $supply_column $column $edge $floor]
+    if {[llength $supplies] != 1} {
+        error "measure: output switched [llength $supplies] times on the $edge, not once"
+    }
+    return [lindex $supplies 0]
+}
+
+# Lowest supply of a sweep from which every period up to the highest supply
+# lies within tolerance_pct of the period at the highest supply. Supplies
+# may come in any order.
+proc measure::good_supply {supplies periods tolerance_pct} {
+    if {[llength $supplies] != [llength $periods] || [llength $supplies] < 2} {
+        error "measure: good_supply needs two or more supplies, each with a period"
+    }
+    set pairs {}
+    foreach supply $supplies period $periods {
+        if {![finite $supply] || ![finite $period] || $period <= 0.0} {
+            error "measure: not a supply and period: $supply $period"
+        }
+        lappend pairs [list [expr {double($supply)}] [expr {double($period)}]]
+    }
+    set pairs [lsort -real -decreasing -index 0 $pairs]
+    set reference [lindex $pairs 0 1]
+    set good [lindex $pairs 0 0]
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair supply period
+        if {abs(100.0 * ($period / $reference - 1.0)) > $tolerance_pct} {
+            break
+        }
+        set good $supply
+    }
+    return $good
+}

@@ -52,6 +52,50 @@ proc post_osc {} {
     say period_error_pct [expr {100.0 * ($period / $law - 1.0)}]
 }
 
+proc post_low_supply {} {
+    global q_level
+    set figures [log_figures]
+    set period [measure::last_period [measure::read_table [run_file low_supply_q.txt]] $q_level]
+    say supply_v [measure::figure $figures supply_v]
+    say period_us [expr {$period * 1e6}]
+}
+
+# Release on the way up, hold on the way down, and the mean supply current
+# over the flat stretch at the corner's supply. READY is read from 0.5 V up,
+# where the output stage first drives a level.
+proc post_supply_good {} {
+    set figures [log_figures]
+    set rows [measure::read_table [run_file supply_good.txt] 6]
+    set data [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5]}]
+    set release [measure::switch_supply $data 1 2 rise 0.5]
+    set hold [measure::switch_supply $data 1 2 fall 0.5]
+    set time0 [expr {[measure::figure $figures flat_start_s] + 0.1e-3}]
+    set time1 [measure::figure $figures flat_end_s]
+    set current [expr {-1e6 * [measure::mean_between $data $time0 $time1 3]}]
+    say release_v $release
+    say hold_v $hold
+    say hysteresis_mv [expr {1e3 * ($release - $hold)}]
+    say current_ua $current
+}
+
+# Release of READY in each case of reference timing, their spread, and
+# READY against the supply at the end of the run.
+proc post_supply_good_refs {} {
+    set rows [measure::read_table [run_file supply_good_refs.txt] 12]
+    set releases {}
+    set lowest_end Inf
+    foreach tag {present ramping late} supply_column {1 5 9} {
+        set data [lmap row $rows {list [lindex $row 0] [lindex $row $supply_column] [lindex $row [expr {$supply_column + 2}]]}]
+        set release [measure::switch_supply $data 1 2 rise 0.5]
+        say release_${tag}_v $release
+        lappend releases $release
+        set last [lindex $data end]
+        set lowest_end [expr {min($lowest_end, 100.0 * [lindex $last 2] / [lindex $last 1])}]
+    }
+    say release_spread_mv [expr {1e3 * ([tcl::mathfunc::max {*}$releases] - [tcl::mathfunc::min {*}$releases])}]
+    say ready_end_pct $lowest_end
+}
+
 proc post_linearity {{prefix lin}} {
     lassign [periods_by_run $prefix] resistances periods
     set fit [measure::line_fit $resistances $periods]

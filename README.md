@@ -52,9 +52,13 @@ The table below gives each row of the specification with its worst figure over t
 | sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | sign-off | met |
 | linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | sign-off | met |
 | enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 10.99, ss_cold 11.15) | model, jitter estimated from .noise | jitter bench | not met |
+| supply_good_release (project rows) | 1.593 V (tt 1.582, ss_cold 1.559) | 1.60 V max; above the good supply 1.56, 1.55, 1.52 V | ff_hot | schematic | supply_good bench | met |
+| supply_good_hysteresis (project row) | 90.9 mV | 30 mV min | tt | schematic | supply_good bench | met |
+| supply_good_current (project row) | 0.115 uA | 0.3 uA max | tt | schematic | supply_good bench | met |
+| supply_good_refs_spread (project row) | 2.0 mV (tt 0.17, ss_cold 0.004) | 5 mV max | ff_hot | core extracted | supply_good_refs bench | met |
 | goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | sign-off | met |
 
-Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives 10.99 bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+The supply-good rows come from `signoff sim signoff/goomho.toml supply_good` and `supply_good_refs` at each corner, run once after the detector was wired in; `make signoff` has not been run since, and the other rows are from the sign-off named above. Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives 10.99 bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
 
 ## Use
 
@@ -73,6 +77,7 @@ Design runs kept outside CI, each recorded with its generator:
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
 | `make halfstep` | every whole-circuit bench with its step halved | doc/halfstep.md |
 | `make sweep` | the model bench at each corner, then the model from 100 kOhm to 100 MOhm in 61 points | doc/model_sweep.md |
+| `make low_supply` | the whole circuit at 1 MOhm on DC supplies below each corner's own, hold forced off; the good supply of each corner | doc/low_supply.md |
 | `make model_fault` | the model bench at tt on a copy with the planted mirror fault, beside the clean run | doc/model_fault.md |
 | `make counter` | the counter bench and reset test in Icarus | printed |
 | `make flow` | the counter through the stock OpenROAD flow, slow and fast corners | printed |
