@@ -672,9 +672,14 @@ On supply ramps of 10 us, 100 us and 1 ms to the corner's own supply the
 detector alone releases at 1.78, 1.63 and 1.59 V at tt, 1.62, 1.61 and
 1.56 V at ss_cold, and 1.77, 1.63 and 1.60 V at ff_hot (schematic, run by
 hand, not in CI): a fast ramp releases late, never early, and Q stays
-low while held. With VDD good the latch switches as before: the period
+low while held. At the crossings of process against the poly resistor the
+detector alone releases at 1.593 V (ss, 0 C, resistor low) and 1.554 V
+(ff, 70 C, resistor high), also run by hand. With VDD good the latch
+switches as before: the period
 at 1 MOhm and tt reads 32.335 us with and without the detector wired in
-(osc bench, core extracted).
+(osc bench, core extracted), and the loop delay at the 100 kOhm slope
+reads 27.46 ns (H) and 28.48 ns (L) against 27.45 and 28.47 ns before
+(comp bench, tt, schematic).
 
 14. Records and open items
 --------------------------
