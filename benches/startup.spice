@@ -49,7 +49,7 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * from the start. Each run lasts 440 us past its ramp, twelve periods.
 .control
 set num_threads=1
-save v(q) v(xfix.vdd)
+save v(q) v(xfix.vdd) v(xfix.ready)
 let k = 0
 foreach ramp 10e-6 100e-6 1e-3
   let k = k + 1
@@ -64,7 +64,7 @@ foreach ramp 10e-6 100e-6 1e-3
   let tstop = $ramp + 440e-6
   let tmax = 1e-6 * stepscale
   tran $&tmax $&tstop 0 $&tmax uic
-  wrdata startup_$&k v(q) v(xfix.vdd)
+  wrdata startup_$&k v(q) v(xfix.vdd) v(xfix.ready)
   echo "ramp$&k = $ramp"
   let fine = $ramp * 1.2 / supply
   echo "fine$&k = $&fine"

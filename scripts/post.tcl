@@ -128,9 +128,11 @@ proc post_startup {} {
     set figures [log_figures]
     set errors {}
     for {set k 1} {[dict exists $figures ramp$k]} {incr k} {
-        set rows [measure::read_table [run_file startup_$k] 4]
+        set rows [measure::read_table [run_file startup_$k] 6]
         set run [measure::startup_run $rows $q_level 3 [measure::figure $figures fine$k]]
+        set ready [measure::value_at_edge $rows 3 $q_level 5 rise]
         say ramp${k}_us [expr {[measure::figure $figures ramp$k] * 1e6}]
+        say ready_supply${k}_v $ready
         say first_edge_supply${k}_v [dict get $run first_edge_supply_v]
         say fourth_period${k}_us [expr {[dict get $run fourth_s] * 1e6}]
         say settled_period${k}_us [expr {[dict get $run settled_s] * 1e6}]
