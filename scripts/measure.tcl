@@ -864,6 +864,40 @@ proc measure::startup_run {rows level supply_column fine} {
         error_pct [error_pct $fourth $settled]]
 }
 
+# Figures of a run through a supply dip: Q in column 1, the supply in 3
+# and READY in 5. READY's first fall and the rise after it bound the hold.
+# Q moves with the hold signal a little ahead of the READY pin, so Q edges
+# are counted from settle after the fall to settle before the rise, and
+# the periods count from settle before the rise, the fourth held against
+# the last.
+proc measure::brownout_run {rows level settle} {
+    variable min_pulse_s
+    set fall [lindex [crossings $rows $level fall 0.0 5] 0]
+    if {$fall eq ""} {
+        error "measure: READY never falls"
+    }
+    set rise [lindex [crossings $rows $level rise $fall 5] 0]
+    if {$rise eq ""} {
+        error "measure: READY never rises after its fall at $fall s"
+    }
+    set held 0
+    foreach edge [clean_edges $rows $level $min_pulse_s [expr {$fall + $settle}]] {
+        if {[lindex $edge 0] < $rise - $settle} {
+            incr held
+        }
+    }
+    set periods [periods $rows $level [expr {$rise - $settle}]]
+    if {[llength $periods] < 8} {
+        error "measure: only [llength $periods] periods after READY rises"
+    }
+    set fourth [lindex $periods 3]
+    set settled [lindex $periods end]
+    return [dict create hold_supply_v [value_at $rows $fall 3] \
+        release_supply_v [value_at $rows $rise 3] held_edges $held \
+        hold_s [expr {$rise - $fall}] fourth_s $fourth settled_s $settled \
+        error_pct [error_pct $fourth $settled]]
+}
+
 # The largest of a list of numbers, with its index.
 proc measure::largest {values} {
     if {[llength $values] == 0} {

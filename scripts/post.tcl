@@ -147,6 +147,19 @@ proc post_startup {} {
     say fourth_period_error_pct $worst
 }
 
+proc post_brownout {} {
+    global q_level
+    set rows [measure::read_table [run_file brownout.txt] 6]
+    set run [measure::brownout_run $rows $q_level 2e-6]
+    say hold_supply_v [dict get $run hold_supply_v]
+    say release_supply_v [dict get $run release_supply_v]
+    say hold_us [expr {[dict get $run hold_s] * 1e6}]
+    say held_edges [dict get $run held_edges]
+    say fourth_period_us [expr {[dict get $run fourth_s] * 1e6}]
+    say settled_period_us [expr {[dict get $run settled_s] * 1e6}]
+    say fourth_period_error_pct [dict get $run error_pct]
+}
+
 proc post_power {} {
     global q_level
     set rows [measure::read_table [run_file power.txt] 20]

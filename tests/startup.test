@@ -77,6 +77,83 @@ test startup-1.6 {a garbled data file fails} -body {
     measure::startup_run [measure::read_table [file join $root tests cases garbled.txt] 4] 0.81 3 0.0
 } -returnCodes error -match glob -result {*}
 
+# Rows as the brown-out deck writes v(q) v(xfix.vdd) v(xfix.ready): the
+# supply dips from 1.8 to 1.2 V between dip0 and dip1; READY falls at
+# hold and rises at release; Q runs period0 before the hold, then stays
+# low (or glitches at the times in glitches), and runs periods after the
+# release; READY rises lag after Q's first rise.
+proc brownout_rows {hold release period0 periods {glitches {}} {lag 0.0}} {
+    set step 20e-9
+    set stop [expr {$release + 1e-6}]
+    foreach period $periods {
+        set stop [expr {$stop + $period}]
+    }
+    set rows {}
+    set count [expr {int(round($stop / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set now [expr {$k * $step + 0.5 * $step}]
+        set vdd [expr {$now > $hold - 10e-6 && $now < $release + 10e-6 ? 1.2 : 1.8}]
+        set ready [expr {$now >= $hold && $now < $release + $lag ? 0.0 : $vdd}]
+        set high 0
+        if {$now < $hold} {
+            set high [expr {fmod($now, $period0) < 0.5 * $period0}]
+        } elseif {$now >= $release} {
+            set begin $release
+            foreach period $periods {
+                if {$now < $begin + $period} {
+                    set high [expr {$now - $begin < 0.5 * $period}]
+                    break
+                }
+                set begin [expr {$begin + $period}]
+            }
+        }
+        foreach glitch $glitches {
+            if {$now >= $glitch && $now < $glitch + 1e-6} {
+                set high 1
+            }
+        }
+        lappend rows [list $now [expr {$high ? $vdd : 0.0}] $now $vdd $now $ready]
+    }
+    return $rows
+}
+
+set recovery [list 40e-6 [expr {1.02 * $settled}] 33e-6 [expr {0.98 * $settled}]]
+foreach k {1 2 3 4 5} {
+    lappend recovery $settled
+}
+
+test brownout-1.1 {hold bounds, supplies and the fourth period after release} -body {
+    set run [measure::brownout_run [brownout_rows 90e-6 300e-6 32e-6 $recovery] 0.81 2e-6]
+    list [near [dict get $run hold_s] 210e-6 1e-7] \
+         [near [dict get $run hold_supply_v] 1.2 1e-6] \
+         [dict get $run held_edges] \
+         [near [dict get $run error_pct] 2.0 0.01] \
+         [near [dict get $run fourth_s] [expr {0.98 * $settled}] 2e-8]
+} -result {1 1 0 1 1}
+
+test brownout-1.2 {a Q pulse while held counts two edges} -body {
+    set run [measure::brownout_run [brownout_rows 90e-6 300e-6 32e-6 $recovery {150e-6}] 0.81 2e-6]
+    dict get $run held_edges
+} -result 2
+
+test brownout-1.2b {Q rising just ahead of READY is the release, not a held edge} -body {
+    set run [measure::brownout_run [brownout_rows 90e-6 300e-6 32e-6 $recovery {} 0.2e-6] 0.81 2e-6]
+    list [dict get $run held_edges] [near [dict get $run error_pct] 2.0 0.01]
+} -result {0 1}
+
+test brownout-1.3 {READY that never falls fails} -body {
+    set rows [lmap row [brownout_rows 90e-6 300e-6 32e-6 $recovery] {lreplace $row 5 5 1.8}]
+    measure::brownout_run $rows 0.81 2e-6
+} -returnCodes error -match glob -result {*never falls*}
+
+test brownout-1.4 {fewer than eight periods after release fail} -body {
+    measure::brownout_run [brownout_rows 90e-6 300e-6 32e-6 [lrange $recovery 0 7]] 0.81 2e-6
+} -returnCodes error -match glob -result {*only 7 periods*}
+
+test brownout-1.5 {a garbled data file fails} -body {
+    measure::brownout_run [measure::read_table [file join $root tests cases garbled.txt] 6] 0.81 2e-6
+} -returnCodes error -match glob -result {*}
+
 test startup-2.1 {largest value with its index, both orders} -body {
     list [measure::largest {0.2 1.4 0.7}] [measure::largest {1.4 0.2 0.7}] \
          [measure::largest {0.7 0.2 1.4}]
