@@ -549,7 +549,7 @@ goomho_integrator    Miller OTA, Cf, VCM divider                 2.86 uA
 goomho_comparator    three-stage continuous-time, two instances  4.32 uA with
                                                                  the latch
 goomho_latch         NOR SR latch with buffers and hold input    leakage
-goomho_supply_good   supply-good detector (supply_good bench)    0.115 uA
+goomho_supply_good   supply-good detector (supply_good bench)    0.087 uA
 ===================  ==========================================  ============
 
 The comparator trip points spread by 1.84, 1.78 and 2.00 mV (H) and
@@ -677,43 +677,51 @@ Malcovati and Baschirotto (IEEE JSSC, July 2007) with these changes.
 The supply-good detector holds the latch reset (Q low, QN high) and READY
 low until VDD passes its release, and holds them again below the release
 less its hysteresis. Its threshold is Vsg(P) + Vgs(Nlvt) + Vgs(N) -
-Vsg(Plvt) of four kit devices in weak inversion over a 9 MOhm poly
-resistor. It takes no reference, so the release does not move when VREF,
-VH, VL and IBIAS arrive. Each corner's release must lie above the good
-supply of the low-supply sweep record (make low_supply),
-from which the 1 MOhm period is within 0.2 % of the period at the
-corner's own supply, and below 1.60 V.
+Vsg(Plvt) of kit devices in weak inversion over a 9 MOhm poly resistor;
+each device in the sum or in a current ratio is a series stack of wide
+units (96 um2 in each stack diode, 80 um2 in the follower), so a sample's
+release moves about 4.6 mV (sigma) against about 18 mV for the first
+cut. It takes no reference, so the release does not move when VREF, VH,
+VL and IBIAS arrive. Each corner's release must lie above the good
+supply of the low-supply sweep record (make low_supply), from which the
+1 MOhm period is within 0.2 % of the period at the corner's own supply,
+and below 1.60 V, at every one of 40 mismatch samples.
 
 The figures below come from the supply_good bench (the detector alone,
-loaded by the latch and the READY pin, 1 V/ms up and down, schematic) and
-the supply_good_refs bench (the whole macro with SENSE open on a 1 ms
-ramp, core extracted), each run once with `signoff sim` at each corner.
+loaded by the latch and the READY pin, 1 V/ms up and down, schematic, at
+nominal and over 40 fixed-seed mismatch samples at each corner) and the
+supply_good_refs bench (the whole macro with SENSE open on a 1 ms ramp,
+core extracted, nominal), each run with `signoff sim` at each corner.
 
 =====================================  =======  =======  =======  ===========
 Figure                                 tt       ss_cold  ff_hot   Limit
 =====================================  =======  =======  =======  ===========
 Good supply from the sweep (V)         1.56     1.55     1.52
-Release (V)                            1.582    1.559    1.593    1.60 max
-Hold (V)                               1.491    1.465    1.499
-Hysteresis (mV)                        90.9     93.9     94.0     30 min
-Supply current at own supply (uA)      0.115    0.061    0.300    0.3 at tt
-READY release, references present (V)  1.586    1.563    1.597
-READY release, references ramping (V)  1.586    1.563    1.597
-READY release, references late (V)     1.586    1.563    1.595
+Release (V)                            1.579    1.555    1.590    1.60 max
+Release, 40 samples, lowest (V)        1.572    1.548    1.583    good supply
+Release, 40 samples, highest (V)       1.592    1.568    1.602    1.60 max
+Release, 40 samples, sigma (mV)        4.6      4.8      4.5
+Hold (V)                               1.510    1.480    1.522
+Hysteresis (mV)                        69.2     74.9     67.5     30 min
+Hysteresis, 40 samples (mV)            66.7 to  72.3 to  64.8 to  30 min
+                                       70.6     76.6     68.8
+Supply current at own supply (uA)      0.087    0.049    0.246    0.3 at tt
+READY release, references present (V)  1.586    1.562    1.597
+READY release, references ramping (V)  1.586    1.562    1.597
+READY release, references late (V)     1.586    1.562    1.595
 =====================================  =======  =======  =======  ===========
 
-On supply ramps of 10 us, 100 us and 1 ms to the corner's own supply the
-detector alone releases at 1.78, 1.63 and 1.59 V at tt, 1.62, 1.61 and
-1.56 V at ss_cold, and 1.77, 1.63 and 1.60 V at ff_hot (schematic, run by
-hand, not in CI): a fast ramp releases late, never early, and Q stays
-low while held. At the crossings of process against the poly resistor the
-detector alone releases at 1.593 V (ss, 0 C, resistor low) and 1.554 V
-(ff, 70 C, resistor high), also run by hand. With VDD good the latch
-switches as before: the period
-at 1 MOhm and tt reads 32.335 us with and without the detector wired in
-(osc bench, core extracted), and the loop delay at the 100 kOhm slope
-reads 27.46 ns (H) and 28.48 ns (L) against 27.45 and 28.47 ns before
-(comp bench, tt, schematic).
+The window is not met at every sample: at ss_cold 1 V/ms releases as low
+as 1.548 V against the 1.55 V good supply, and at ff_hot as high as
+1.602 V against 1.60 V (failure notes 48 to 50). The hysteresis is set
+near 70 mV, so the hold point stays within about 75 mV of the release.
+
+STARTUP
+
+The figures on 10 us, 100 us and 1 ms ramps of the detector alone, at
+the crossings of process against the poly resistor, and the comparator's
+loop delay with the hold input were taken on the first cut and were not
+run again for this detector.
 
 14. Records and open items
 --------------------------

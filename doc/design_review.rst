@@ -222,6 +222,22 @@ below.
        sensor_open_edges and sensor_open_supply (sign-off)
      - met: at most 54.2 % of the 100 kOhm period from 50 kOhm to a
        short, no rise, at most 32.6 uA shorted and 8.5 uA open
+   * - RV-7
+     - the start-up row held only for a fast supply ramp; a counter
+       released early published a first word 27 % high
+     - serious
+     - supply-good detector holding the latch until VDD is good, READY
+       into the counter; devices of the threshold drawn as stacks of
+       wide units for matching (failures 46 to 50)
+     - rows supply_good_release (40 samples), supply_good_release_tt,
+       _ss_cold and _ff_hot (40 samples), supply_good_hysteresis (40
+       samples), supply_good_refs_release_* (project); supply_good at
+       every corner with 40 samples, supply_good_refs at every corner
+     - open: release 1.572 to 1.592 V at tt, 1.548 to 1.568 V at
+       ss_cold, 1.583 to 1.602 V at ff_hot (40 samples, schematic), so
+       ss_cold misses 1.55 V and ff_hot 1.60 V by about 2 mV; READY of
+       the macro 1.586, 1.562 and 1.595 to 1.597 V over the three
+       reference cases (tt, ss_cold, ff_hot, core extracted)
    * - RV-8
      - the model's agreement is taken at 1 MOhm, where its switch charges,
        delays and lag are read, so it is partly its own fit

@@ -457,3 +457,48 @@ W/L = 8 in weak inversion, whose lower density adds temperature drift of
 the right sign, the follower at W/L = 20, and the deciding NMOS at
 L = 8 um, which raises the resistor's voltage and so halves the current's
 share. The release reads 1.582, 1.559 and 1.593 V.
+
+48. Supply-good detector: long devices for matching lost the corner balance
+---------------------------------------------------------------------------
+With mismatch the first cut's release spread from 1.5398 to 1.6136 V over
+20 samples at tt (supply_good bench, schematic), about 18 mV of sigma: the
+follower's current source (W = 0.5, L = 0.5 um), the copy PMOS and the
+stack diodes are small, and in weak inversion a few mV of Vt is a large
+current error. Every device whose threshold enters the sum was made
+longer at the same W/L (stack and mirror at L = 2 um, then 4 um, the
+follower at L = 2 to 4 um, the deciding NMOS at W = 1, L = 19 um). Sigma
+fell to 4.7 mV (12 samples, tt, L = 2 um), but the release read 1.590, 1.644 and
+1.690 V at ss_cold, tt and ff_hot (L = 4 um, nominal). An operating point
+of each device near 50 nA gives the cause: long and wide devices move 15 to
+25 mV a process corner, the lvt PMOS 85 mV, so the sum turns against the
+process; at tt the release moves only -0.63 mV/K. The first cut's
+balance came from its short and narrow devices, whose thresholds move
+25 to 36 mV a corner.
+
+49. Supply-good detector: series stacks of wide units
+-----------------------------------------------------
+To keep the short-channel corner shift with more area, each device was
+drawn as four units in series at four times the width (same W/L, 16
+times the area), the deciding NMOS as four units of W = 1.68, L = 8 um.
+The release read 1.585, 1.631 and 1.665 V at ss_cold, tt and ff_hot
+(nominal): the wide NMOS lost the narrow-width shift that pulls the
+corners together. With the NMOS back at W = 0.42 um the spread from
+ss_cold to ff_hot fell to 44 mV, still above the first cut's 34 mV.
+Lower density in the stack (W/L = 24) and a denser follower narrow it a
+few mV each; a larger stack current widens it.
+
+50. Supply-good detector: the window is narrower than corner spread and mismatch
+--------------------------------------------------------------------------------
+The design as built (stacks at W/L = 24 of 96 um2, follower at a 24th of
+the stack current from 16 um2, copy at 5/8, deciding NMOS W = 0.42,
+L = 8 um, hysteresis copy at a third) releases at 1.5549, 1.5789 and
+1.5899 V at ss_cold, tt and ff_hot, with a sigma of 4.5 to 4.8 mV over
+40 samples at each corner (supply_good bench, schematic). The 40 samples
+read 1.5480 to 1.5682 V at ss_cold, 1.5722 to 1.5916 V at tt and 1.5833
+to 1.6022 V at ff_hot: tt holds its window, ss_cold misses its 1.55 V
+floor by 2.0 mV and ff_hot the 1.60 V ceiling by 2.2 mV. The corners sit
+35 mV apart in the wrong order (ss_cold low, ff_hot high), so with
++-7 mV of samples at each end no level fits both. What remains is the
+sum's process slope: a term that moves with the threshold by about 25 mV
+a corner more than the present sum, or a CTAT term of about -0.7 mV/K
+(the parasitic PNP), would centre both ends; neither was tried.
