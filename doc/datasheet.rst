@@ -716,7 +716,11 @@ as 1.548 V against the 1.55 V good supply, and at ff_hot as high as
 1.602 V against 1.60 V (failure notes 48 to 50). The hysteresis is set
 near 70 mV, so the hold point stays within about 75 mV of the release.
 
-STARTUP
+On the startup bench (whole macro at 1 MOhm, core extracted, tt) the
+first Q edge comes at 1.797, 1.678 and 1.584 V of supply on ramps of
+10 us, 100 us and 1 ms, and the fourth period is within 0.0011, 0.0030
+and 0.0004 % of the settled 32.335 us. With VDD good the period at
+1 MOhm and tt reads 32.335 us (osc bench, core extracted), as before.
 
 The figures on 10 us, 100 us and 1 ms ramps of the detector alone, at
 the crossings of process against the poly resistor, and the comparator's
