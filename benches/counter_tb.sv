@@ -229,6 +229,20 @@ module counter_tb;
         #(10.0 * CLK_NS);
     endtask
 
+    // a reset released at 1 MOhm, up to the first word after it
+    task automatic release_at_1m(output int first, output bit came);
+        settle(1.0e6);
+        first = pubs;
+        rst_n = 1'b1;
+        wait_pub(first, 12.0 * period_ns(1.0e6), came);
+    endtask
+
+    // a third of a period into the third window period from here
+    task automatic into_window();
+        wait_rises(3);
+        #(period_ns(1.0e6) / 3.0);
+    endtask
+
     // checks count consecutive words from publication first on: each less
     // than one count from its eight periods (a whole number of clk cycles
     // between two sampled edges is never a count or more off), none an
@@ -314,12 +328,8 @@ module counter_tb;
         string seen, words_seen;
         int    first;
         logic [WIDTH-1:0] word_before;
-        settle(1.0e6);
-        first = pubs;
-        rst_n = 1'b1;
-        wait_pub(first, 12.0 * period_ns(1.0e6), came);
-        wait_rises(3);
-        #(period_ns(1.0e6) / 3.0);
+        release_at_1m(first, came);
+        into_window();
         word_before = word;
         rst_n = 1'b0;
         #0.1;
@@ -377,13 +387,9 @@ module counter_tb;
         string seen;
         int    first;
         real   window_start;
-        settle(1.0e6);
-        first = pubs;
-        rst_n = 1'b1;
-        wait_pub(first, 12.0 * period_ns(1.0e6), came);
+        release_at_1m(first, came);
         window_start = came ? rises[pub_rise[first]] : 0.0;
-        wait_rises(3);
-        #(period_ns(1.0e6) / 3.0);
+        into_window();
         dut.set_sensor(0.0);
         check_overflows(first + 1, 2, window_start, pass, seen);
         report("stop_mid_window", pass && came, seen);
@@ -466,12 +472,8 @@ module counter_tb;
         real   released;
         logic [WIDTH-1:0] word_before;
         logic             over_before;
-        settle(1.0e6);
-        first = pubs;
-        rst_n = 1'b1;
-        wait_pub(first, 12.0 * period_ns(1.0e6), came);
-        wait_rises(3);
-        #(period_ns(1.0e6) / 3.0);
+        release_at_1m(first, came);
+        into_window();
         word_before = word;
         over_before = overflow;
         first       = pubs;
