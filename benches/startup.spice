@@ -17,7 +17,7 @@
 .param stepscale = 1
 .csparam stepscale = {stepscale}
 .param ramp = 10u
-.param fine = {ramp * 1.2 / vdd}
+.param fine = {ramp * 1.45 / vdd}
 .param tick = {64n * stepscale}
 .csparam supply = {vdd}
 
@@ -29,9 +29,10 @@ RSENSOR SENSE  0      1meg
 CSENSOR SENSE  0      5p
 
 * step limit
-* Corners every tick from the time that VDD passes 1.2 V, below any release
-* of the supply-good hold; before that the hold keeps Q still and the step
-* grows to the coarse limit of the tran line.
+* Corners every tick from the time that VDD passes 1.45 V, below every
+* release of the supply-good hold; before that the hold keeps Q still and
+* the step grows to the coarse limit of the tran line. A Q edge before the
+* fine step fails the post.
 VTICK   TICK   0      pwl(0 0 {tick} 1 {2 * tick} 0 r=0 td={fine})
 RTICK   TICK   0      1meg
 
@@ -46,7 +47,9 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * Every node starts at zero, so each run pays the whole lead-in from the
 * rails. Run 2 ramps the references and the bias with the supply, from zero
 * to their values at the end of the ramp; runs 1 and 3 have them present
-* from the start. Each run lasts 440 us past its ramp, twelve periods.
+* from the start. Each run lasts 360 us past the time that VDD passes
+* 1.62 V, by which every corner has released: at ss_cold that is the
+* first period from the rail and eight more.
 .control
 set num_threads=1
 save v(q) v(xfix.vdd) v(xfix.ready)
@@ -61,12 +64,16 @@ foreach ramp 10e-6 100e-6 1e-3
     alter @v.xfix.vls[pwl] = [ 0 0 $ramp 0.7 ]
     alter @i.xfix.ibias[pwl] = [ 0 0 $ramp 100n ]
   end
-  let tstop = $ramp + 440e-6
+  let reach = $ramp
+  if supply > 1.62
+    let reach = $ramp * 1.62 / supply
+  end
+  let tstop = reach + 360e-6
   let tmax = 1e-6 * stepscale
   tran $&tmax $&tstop 0 $&tmax uic
   wrdata startup_$&k v(q) v(xfix.vdd) v(xfix.ready)
   echo "ramp$&k = $ramp"
-  let fine = $ramp * 1.2 / supply
+  let fine = $ramp * 1.45 / supply
   echo "fine$&k = $&fine"
 end
 .endc
