@@ -1,10 +1,15 @@
 Goomho datasheet
 ================
 
-Every figure in this datasheet names its run and its view. Unless a
-section says otherwise, "sign-off" is `make signoff` on commit 1e4932d:
-the whole circuit with the drawn core extracted (capacitance only) and the
-bias, V-to-I buffer, comparators and latch on the schematic with
+Every figure in this datasheet names its run and its view. "CI" is
+`bash .ci/run` on a fresh clone of commit 1938e4f, which runs `make
+check`: the own tests, then `signoff run` on both configurations.
+"Sign-off" is the earlier `make signoff` on commit 1e4932d, before the
+power-up hold was added; sections 4 and 6 to 11 keep its figures where
+they name it, and section 3 shows that CI reprints every row within a
+few units of its last digit. Both runs simulate the whole circuit with
+the drawn core extracted (capacitance only) and the bias, V-to-I buffer,
+comparators, latch and supply-good detector on the schematic with
 estimated wire loads; block benches named as such run the schematic
 cells. Model figures are marked as the model's. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high)
@@ -29,8 +34,10 @@ where dH and dL are the loop delays at the two thresholds. The law
 16 Cf R is 32 ps/ohm, 3.2 us at 100 kOhm and 640 us at 20 MOhm. The
 macro runs from 1.62 to 1.98 V over 0 to 70 C on SKY130 1.8 V devices.
 
-The blocks and their signals are drawn below. The counter is logic on
-the MCU side of Q.
+A supply-good detector holds the latch reset, with Q still, until VDD
+is good, and tells the counter through the pin READY (section 13). The
+blocks and their signals are drawn below. The counter is logic on the
+MCU side of Q.
 
 ::
 
@@ -47,8 +54,10 @@ the MCU side of Q.
                                    [integrator: OTA, Cf = 2 pF] -> VINT
         VINT > VH -> [comparator H] -> R --+
         VINT < VL -> [comparator L] -> S --+-> [NOR SR latch] -> Q, QN -> steer, pins
-                                                                  |
-                         clk 16 MHz, rst_n -> [counter: 2-flop sync, 8 periods]
+                                                    ^ HOLD        |
+                       VDD -> [supply_good: hysteresis] -> READY  |
+                                                           |      |
+                  clk 16 MHz, rst_n -> [counter: 2-flop syncs on q and ready, 8 periods]
                                                                   -> word, valid, overflow
 
 2. Pins
@@ -77,29 +86,33 @@ The counter's pins are listed in section 7.
 -----------------------------
 
 Every row of the specification is listed below with its figure at each
-corner, its view and its run. The analog rows are whole-circuit runs
+corner from CI, with its view. The analog rows are whole-circuit runs
 with the core extracted unless the view says otherwise; the phase
 margins are AC runs of the schematic blocks, and leakage is taken at
 70 C at every corner with the schematic mirror, switches and integrator,
 whose pieces of VG only the schematic keeps apart. The logic rows run
-once, as the limits say, and the enob row comes from the jitter bench
-(`signoff sim signoff/goomho.toml jitter` at each corner on commit
-240af5e).
+once, as the limits say, and the enob row comes from the jitter bench.
+The CI figures equal those of sign-off on commit 1e4932d to the digits
+shown, except power (26.48 uW then, 26.64 uW now with the detector's
+0.09 uA), linearity at ss_cold (0.315 then, 0.314 % now), linearity_high
+(0.148 then, 0.144 %), the start-up row, which now takes three ramps
+(section 13), and the flow, which now carries the ready input
+(section 7).
 
 =========================================  ========  ========  ========  ============  ===================
 Row and figure                             tt        ss_cold   ff_hot    Limit         View
 =========================================  ========  ========  ========  ============  ===================
 function, period at 1 MOhm (us)            32.33     36.42     28.48     25.6 to 38.4  core extracted
-linearity, 100k to 20M (% of reading)      0.291     0.315     0.263     2 max         core extracted
+linearity, 100k to 20M (% of reading)      0.291     0.314     0.263     2 max         core extracted
 gain against 32 ps/ohm (%)                 -0.11     +12.47    -12.06    +-20          core extracted
 gain_mismatch, 40 samples, lowest (%)      -2.57     +9.71     -14.21    -20 min       core extracted
 gain_mismatch, 40 samples, highest (%)     +1.81     +14.56    -10.29    +20 max       core extracted
-power at 100 kOhm (uW)                     26.48                         40 max        core extracted
+power at 100 kOhm (uW)                     26.64                         40 max        core extracted
 supply, period shift 1.62 to 1.98 V (%)    0.058     0.137     0.041     1 max         core extracted
 pm_vtoi_100k (deg)                         89.9      91.3      87.7      55 min        schematic
 pm_vtoi_20m (deg)                          68.6      72.5      63.8      55 min        schematic
 pm_integrator (deg)                        79.1      83.9      73.6      55 min        schematic
-startup, fourth period (%)                 0.0010    0.0001    0.0004    1 max         core extracted
+startup, worst of three ramps (%)          0.0028    0.0005    0.0546    1 max         core extracted
 leakage into VG at 70 C (pA)               1.94      1.76      2.12      25 max        schematic blocks
 model, agreement at 1 MOhm (%)             0.064     0.096     0.097     2 max         model against core
                                                                                        extracted
@@ -108,13 +121,33 @@ model_unfitted, 300k, 3M, 10M (%)          0.296     0.258     0.192     2 max  
 counter, bench failures                    0                             0             RTL, Icarus
 counter_reset, unknown output bits         0                             0             RTL, Icarus
 flow_violations                            0                             0             routed counter
-flow setup slack, slow corner (ns)         4.215                         0 min         routed counter
-flow hold slack, slow corner (ns)          0.228                         0 min         routed counter
-flow setup slack, fast corner (ns)         4.649                         0 min         routed counter
-flow hold slack, fast corner (ns)          0.102                         0 min         routed counter
-linearity_high, 20M to 100M (%, stretch)   0.148                         5 max         core extracted
+flow setup slack, slow corner (ns)         4.112                         0 min         routed counter
+flow hold slack, slow corner (ns)          0.245                         0 min         routed counter
+flow setup slack, fast corner (ns)         4.629                         0 min         routed counter
+flow hold slack, fast corner (ns)          0.109                         0 min         routed counter
+linearity_high, 20M to 100M (%, stretch)   0.144                         5 max         core extracted
 enob at 1 MOhm (bits, stretch)             10.99     11.15     10.79     12 min        model, .noise
                                                                                        estimate
+=========================================  ========  ========  ========  ============  ===================
+
+The project's own rows on the model and on the power-up hold are listed
+below (CI). The supply-good rows hold 40 mismatch samples at every
+corner; two of them are open (section 13).
+
+=========================================  ========  ========  ========  ============  ===================
+Project row and figure                     tt        ss_cold   ff_hot    Limit         View
+=========================================  ========  ========  ========  ============  ===================
+model_unfitted, 300k, 3M, 10M (%)          0.296     0.258     0.192     2 max         model against core
+                                                                                       extracted
+supply_good_release, 40 samples, high (V)  1.5916    1.5682    1.6022    1.60 max      schematic
+supply_good_release, 40 samples, low (V)   1.5722    1.5480    1.5833    1.56, 1.55,   schematic
+                                                                         1.52 min
+supply_good_hysteresis, 40 samples (mV)    66.7      72.3      64.8      30 min        schematic
+supply_good_current at 1.8 V (uA)          0.087                         0.3 max       schematic
+READY release on 1 ms, highest case (V)    1.5857    1.5615    1.5970    as release    core extracted
+READY release spread over the cases (mV)   0.07      0.00      1.99      5 max         core extracted
+brownout_held_edges, dip to 1.2 V          0         0         0         0             core extracted
+brownout_recovery, fourth period (%)       0.0006    0.0004    0.00002   1 max         core extracted
 =========================================  ========  ========  ========  ============  ===================
 
 The function row at tt is the row function_typical. The project row
@@ -123,7 +156,11 @@ gain_mismatch_margin holds the same 40 samples within 17 % (worst
 are in section 5. The logic rows are one run each; the flow's slow and
 fast corners are the standard cells' ss_100C_1v60 and ff_n40C_1v95, each
 with a 5 % derate (section 7). The stretch row enob is not met; section 8
-gives the estimate and the attempts.
+gives the estimate and the attempts. supply_good_release misses 1.60 V at
+ff_hot by 2.2 mV (sample 17) and supply_good_release_ss_cold misses
+1.55 V by 2.0 mV (sample 36, five samples under); both stand in
+signoff/pending after three recorded attempts, so `signoff run` on
+signoff/goomho.toml ends in SIGNOFF OPEN.
 
 The typical gain lies 0.11 % below the law of 32 ps/ohm, so the corners
 read nearly the same against the simulated typical: +12.59 % at ss_cold
@@ -190,7 +227,7 @@ Cf corner; the spread within a corner is about 1 % sigma.
 A current limit in the V-to-I buffer holds Is near 16 uA, so a low or
 shorted sensor always reads shorter than any sensor in range, and an open
 sensor stops Q. The sensor bench sweeps from 100 kOhm down to SENSE
-shorted through 1 ohm; the figures are from sign-off.
+shorted through 1 ohm; the figures are from CI.
 
 ==============================  =======  =======  =======  ===========
 Figure (sensor benches)         tt       ss_cold  ff_hot   Limit
@@ -201,9 +238,9 @@ Period at 30 kOhm (us)          1.399    1.750    1.112
 Period with SENSE shorted (us)  1.373    1.724    1.082
 Longest below 50 kOhm (%)       54.0     54.0     54.2     80 max
 Rises as R falls                0        0        0        0
-Supply current, shorted (uA)    27.8     24.7     32.6     100 max
+Supply current, shorted (uA)    27.9     24.7     32.8     100 max
 Q edges, SENSE open             0        0        0        0
-Supply current, open (uA)       7.88     7.42     8.49     10 max
+Supply current, open (uA)       7.96     7.47     8.67     10 max
 ==============================  =======  =======  =======  ===========
 
 Firmware reads each fault as follows. A period shorter than 80 % of the
@@ -368,6 +405,9 @@ rst_n     input      1      asynchronous reset, active low, released on a
                             clock edge through two flip-flops
 q         input      1      Q of the macro, asynchronous to clk, through a
                             two-flop synchroniser
+ready     input      1      READY of the macro, asynchronous to clk,
+                            through its own two-flop synchroniser, reset
+                            low by rst_n
 word      output     20     clk cycles in the last eight Q periods
 valid     output     1      one-cycle pulse when word is updated
 overflow  output     1      word saturated at 2^20 - 1, held with word
@@ -395,11 +435,24 @@ Timing, from the RTL:
   open sensor, is reported with overflow every 2^20 clocks (65.536 ms),
   from reset on as well (DR-8, case 2-2). A window of exactly 2^20 - 1
   cycles is published without overflow.
+- While the synchronised ready is low the counter drops an open window
+  without publishing it, keeps word and overflow, and holds its count at
+  0, so a hold publishes nothing and reports no overflow. After ready
+  rises the count runs from 0, so the 2^20-clock timeout runs from the
+  release. The first rise of Q after a hold, whose half period ramps from
+  the rail, only arms the counter: that whole period is discarded and the
+  window opens on the second rise (DR-14). A counter released from reset
+  with READY already high opens on the first rise after a sampled low, as
+  before; where rst_n releases on a clock edge the ready flip-flops may
+  see it one clock late, which costs one more discarded period, never a
+  wrong word.
 
 The bench `counter` (scripts/counter_bench.tcl) runs two self-checking
 SystemVerilog benches in Icarus around the model at its design values,
-on a 16 MHz clock with a fixed phase to Q. benches/counter_tb.sv checks
-ten cases, each a pass or a failure:
+on a 16 MHz clock with a fixed phase to Q. The model holds Q low with
+VINT at its bottom rail while its ready input is low, and at release Q
+rises at once and the first half period ramps from the rail.
+benches/counter_tb.sv checks fourteen cases, each a pass or a failure:
 
 - words at 100 kOhm (6 words of 409), 1 MOhm (4 of 4096) and 20 MOhm (3
   of 81920), each less than one count from the model's eight periods
@@ -413,17 +466,29 @@ ten cases, each a pass or a failure:
   65.5 and 65.6 ms after the window start or the release (65.5361 ms),
   then again 2^20 clocks later;
 - the first word after an overflow, valid a one-cycle pulse, and word and
-  overflow changing only with valid.
+  overflow changing only with valid;
+- a release from the hold, a 1 ms brown-out inside a window at 1 MOhm,
+  and ready toggling while Q is stopped (70 ms, 1 ms and 1 ms low): the
+  first word after each release is 0.000 counts from eight periods and
+  comes on the tenth rise after it, nothing is published while ready is
+  low, and the first overflow report comes 65.5361 ms after the last
+  release.
 
 benches/counter_reset_tb.sv starts the flip-flops unknown, with q floating
-and then unknown while rst_n is low, and counts the unknown output bits
+and then unknown, and ready undriven, unknown, high and then low, while
+rst_n is low, releases the reset while held, and counts the unknown output bits
 1 ns after reset, at every clock in reset, and at every clock for 300 us
-of operation after release. Sign-off: counter.failures = 0 and
+of operation after release. CI: counter.failures = 0 and
 counter.reset_unknowns = 0.
 
 The planted fault tests/faults/counter_seven_periods.patch closes the
 window after seven periods (3584 at 1 MOhm); the counter bench then
-reads 7 failures and row counter fails (sign-off, faults check).
+reads 10 failures, three of them the hold cases. The planted fault
+tests/faults/counter_ignores_ready.patch feeds a constant high into the
+ready synchroniser; the bench then reads 3 failures: the first word after
+the hold is 4544 counts, 448 high, the interrupted window is published as
+20203 counts, and an overflow is reported during the 70 ms hold. Row
+counter fails under both (CI, faults check).
 
 The flow bench (scripts/flow_bench.tcl) takes the RTL through the stock
 OpenROAD flow on sky130hd (flow/config.mk: CORNERS = slow fast with the
@@ -432,25 +497,26 @@ OR_SEED = 1, two threads) and times the routed design at each corner
 alone, with the kit's extraction rules (max RC at the slow corner, min
 RC at the fast one) and a derate of 0.95 early and 1.05 late on cells
 and nets. flow/constraint.sdc gives the 62.5 ns clock with 0.2 ns of
-setup and 0.05 ns of hold uncertainty, a 5 ns bound from q and rst_n to
-their first flip-flops and no hold check on them, and outputs to an MCU
+setup and 0.05 ns of hold uncertainty, a 5 ns bound from q, ready and
+rst_n to their first flip-flops and no hold check on them, and outputs to an MCU
 on the same clock with 25 ns of output delay, a 0.5 ns hold and 50 fF.
-Sign-off figures:
+The figures below are from CI; the cells and area from `make flow` on
+commit 1f856a9, the same RTL.
 
 ==================================  =========
 Figure (flow bench)                 Value
 ==================================  =========
 Route violations                    0
-Setup slack, ss_100C_1v60 (ns)      4.215
-Hold slack, ss_100C_1v60 (ns)       0.228
-Setup slack, ff_n40C_1v95 (ns)      4.649
-Hold slack, ff_n40C_1v95 (ns)       0.102
+Setup slack, ss_100C_1v60 (ns)      4.112
+Hold slack, ss_100C_1v60 (ns)       0.245
+Setup slack, ff_n40C_1v95 (ns)      4.629
+Hold slack, ff_n40C_1v95 (ns)       0.109
 Cells, taps and buffers, no fill    283
-Core area (um^2)                    4474
+Core area (um^2)                    4723
 ==================================  =========
 
-The worst setup path is the 5 ns bound from q to the first synchroniser
-flip-flop; register-to-register paths keep about 55 ns. The worst hold
+The worst setup path is the 5 ns bound from ready to the first
+synchroniser flip-flop; register-to-register paths keep about 55 ns. The worst hold
 at the fast corner is the reset synchroniser's removal check to the
 counter flip-flops.
 
@@ -671,75 +737,156 @@ Malcovati and Baschirotto (IEEE JSSC, July 2007) with these changes.
   paper's title names a 16-bit word; the narrower range needs 4096 counts
   at 1 MOhm and 81920 at 20 MOhm.
 
-13. Power-up hold
------------------
+13. Power-up hold and brown-out
+-------------------------------
 
-The supply-good detector holds the latch reset (Q low, QN high) and READY
-low until VDD passes its release, and holds them again below the release
-less its hysteresis. Its threshold is Vsg(P) + Vgs(Nlvt) + Vgs(N) -
-Vsg(Plvt) of kit devices in weak inversion over a 9 MOhm poly resistor;
-each device in the sum or in a current ratio is a series stack of wide
-units (96 um2 in each stack diode, 80 um2 in the follower), so a sample's
-release moves about 4.6 mV (sigma) against about 18 mV for the first
-cut. It takes no reference, so the release does not move when VREF, VH,
-VL and IBIAS arrive. Each corner's release must lie above the good
-supply of the low-supply sweep record (make low_supply), from which the
-1 MOhm period is within 0.2 % of the period at the corner's own supply,
-and below 1.60 V, at every one of 40 mismatch samples.
+A supply-good detector (goomho_supply_good) holds the latch reset, Q low
+and QN high, with the source current steered, until VDD passes its
+release, and holds it again when VDD falls below the release less its
+hysteresis. Its output leaves the macro as READY, high once VDD is good,
+and the counter takes it on its ready input (section 7). The detector
+takes no reference or bias input, so its release does not move when VREF,
+VH, VL and IBIAS arrive. The hold gates the latch's set input and pulls
+its reset node, so Q stays still whatever the comparators say; with VDD
+good the latch switches as before, and the period at 1 MOhm and tt reads
+32.3348 us with and without the detector (osc bench, core extracted).
+
+13.1 Window
+~~~~~~~~~~~
+
+The kit has no reference that is flat over the corners without a
+bandgap, so the threshold tracks the devices: Vsg(P) + Vgs(Nlvt) +
+Vgs(N) - Vsg(Plvt) of kit devices in weak inversion over a 9 MOhm poly
+resistor, where the lvt PMOS moves about twice as far over the corners
+as the others. Each device in the sum or in a current ratio is a series
+stack of wide units, which cuts the release's sigma from about 18 mV to
+about 4.6 mV. The release must lie below 1.60 V, so that a 1.62 V supply
+always releases, and above the supply from which that corner's 1 MOhm
+period lies within 0.2 % of its settled value. That good supply comes
+from the low-supply sweep (`make low_supply`, doc/low_supply.md: the
+whole circuit at 1 MOhm on DC supplies with the hold forced off, core
+extracted). It is set by comparator H, whose input pair at 1.1 V runs out
+of drain voltage below about 1.55 V.
 
 The figures below come from the supply_good bench (the detector alone,
-loaded by the latch and the READY pin, 1 V/ms up and down, schematic, at
-nominal and over 40 fixed-seed mismatch samples at each corner) and the
-supply_good_refs bench (the whole macro with SENSE open on a 1 ms ramp,
-core extracted, nominal), each run with `signoff sim` at each corner.
+loaded by the latch and the READY pin, 1 V/ms up and down, schematic)
+and the supply_good_refs bench (the whole macro with SENSE open on a 1 ms
+ramp, core extracted). The samples, the tt nominal and the READY figures
+are from CI; the nominal release, hold and current at ss_cold and ff_hot
+are from `signoff sim signoff/goomho.toml supply_good` at each corner on
+commit ad9c972, the same detector, since CI runs only the samples there.
 
 =====================================  =======  =======  =======  ===========
 Figure                                 tt       ss_cold  ff_hot   Limit
 =====================================  =======  =======  =======  ===========
 Good supply from the sweep (V)         1.56     1.55     1.52
-Release (V)                            1.579    1.555    1.590    1.60 max
+Release, nominal (V)                   1.579    1.555    1.590    1.60 max
 Release, 40 samples, lowest (V)        1.572    1.548    1.583    good supply
 Release, 40 samples, highest (V)       1.592    1.568    1.602    1.60 max
 Release, 40 samples, sigma (mV)        4.6      4.8      4.5
-Hold (V)                               1.510    1.480    1.522
-Hysteresis (mV)                        69.2     74.9     67.5     30 min
+Hold, nominal (V)                      1.510    1.480    1.522
 Hysteresis, 40 samples (mV)            66.7 to  72.3 to  64.8 to  30 min
                                        70.6     76.6     68.8
 Supply current at own supply (uA)      0.087    0.049    0.246    0.3 at tt
-READY release, references present (V)  1.586    1.562    1.597
-READY release, references ramping (V)  1.586    1.562    1.597
-READY release, references late (V)     1.586    1.562    1.595
+READY release, references present (V)  1.586    1.561    1.597
+READY release, references ramping (V)  1.586    1.561    1.597
+READY release, references late (V)     1.586    1.561    1.595
 =====================================  =======  =======  =======  ===========
 
-The window is not met at every sample: at ss_cold 1 V/ms releases as low
-as 1.548 V against the 1.55 V good supply, and at ff_hot as high as
-1.602 V against 1.60 V (failure notes 48 to 50). The hysteresis is set
-near 70 mV, so the hold point stays within about 75 mV of the release.
+The window is not met at every sample. At ss_cold five of 40 samples
+release below the 1.55 V good supply, the lowest at 1.548 V, and at
+ff_hot one sample releases at 1.602 V against 1.60 V. The corners sit
+35 mV apart in the wrong order, ss_cold low and ff_hot high, so with
++-7 mV of samples at each end no one level fits both windows. Three
+recorded attempts (failures, entries 48 to 50) did not close it; both
+rows stand in signoff/pending with these figures. The hysteresis is
+near 70 mV, so on a falling supply the hold comes up to 70 mV below the
+good supply (ss_cold; at ff_hot it lies just above it), and between the
+two the period can be up to about 0.6 % long (doc/low_supply.md) while
+READY is still high.
 
-On the startup bench (whole macro at 1 MOhm, core extracted, tt) the
-first Q edge comes at 1.797, 1.678 and 1.584 V of supply on ramps of
-10 us, 100 us and 1 ms, and the fourth period is within 0.0011, 0.0030
-and 0.0004 % of the settled 32.335 us. With VDD good the period at
-1 MOhm and tt reads 32.335 us (osc bench, core extracted), as before.
+13.2 Power-up
+~~~~~~~~~~~~~
 
-The figures on 10 us, 100 us and 1 ms ramps of the detector alone, at
-the crossings of process against the poly resistor, and the comparator's
-loop delay with the hold input were taken on the first cut and were not
-run again for this detector.
+While the supply ramps, READY is low, Q is low and still, and VINT runs
+to its bottom rail with comparator L's output set. At release Q rises at
+once and the first half period ramps from the rail to VH, about 2.6
+times a normal half period; the counter discards that whole period. The
+start-up bench ramps the supply from zero in 10 us, 100 us and 1 ms at
+1 MOhm, the references and IBIAS ramping from zero with the supply in
+the 100 us run and present from the start in the other two, and counts
+periods from the first Q edge. Its figures, from CI (core extracted),
+are listed below.
+
+=====================================  =======  =======  =======  ===========
+Figure (startup bench)                 tt       ss_cold  ff_hot   Limit
+=====================================  =======  =======  =======  ===========
+Supply at first Q edge, 10 us (V)      1.797    1.618    1.976
+Supply at first Q edge, 100 us (V)     1.678    1.618    1.660
+Supply at first Q edge, 1 ms (V)       1.584    1.560    1.595
+Fourth period error, 10 us (%)         0.0011   0.0001   0.0004   1 max
+Fourth period error, 100 us (%)        0.0028   0.0005   0.0032   1 max
+Fourth period error, 1 ms (%)          0.0005   0.0005   0.0546   1 max
+Settled period (us)                    32.335   36.425   28.482
+=====================================  =======  =======  =======  ===========
+
+On fast ramps the detector's nodes lag the supply, so it releases late,
+never early: at 10 us the first edge comes at the end of the ramp. On
+the 1 ms ramp at ff_hot the release comes at 1.595 V, 0.2 ms before the
+supply reaches 1.98 V, and the fourth period reads 0.055 % short while
+the supply still climbs. Before the hold, the same 1 ms ramp started Q
+at 0.81 V at tt (start-up bench, commit 335214d).
+
+13.3 Brown-out
+~~~~~~~~~~~~~~
+
+The brown-out bench drops the supply at 1 MOhm from the corner's own
+value to 1.2 V in 20 us, holds it there for 200 us and returns it in
+20 us. Its figures, from CI (core extracted), are listed below.
+
+=====================================  =======  =======  =======  ===========
+Figure (brownout bench)                tt       ss_cold  ff_hot   Limit
+=====================================  =======  =======  =======  ===========
+Supply when READY falls (V)            1.200    1.200    1.267
+Supply when READY rises again (V)      1.698    1.619    1.709
+READY low (us)                         215.8    217.5    214.9
+Q edges while READY is low             0        0        0        0
+Fourth period after the release (%)    0.0006   0.0004   0.00002  1 max
+=====================================  =======  =======  =======  ===========
+
+READY falls 6 to 19 us after the supply passes the static hold point on
+this 20 to 39 mV/us fall (11 us at tt), so the hold follows a fast dip
+late: a dip that stays below the hold point for less than about 20 us
+may not be held, and Q then runs on through it with a long period while
+READY stays high. Q falls with the hold and stays low until the
+release, and the periods after it match a power-up. The counter drops
+the window that the dip interrupted and publishes nothing while READY is
+low (counter bench, case brownout_mid_window, section 7).
 
 14. Records and open items
 --------------------------
 
 The design review findings DR-1 to DR-9, the cases 2-1 to 2-3 of the
-second reading and the findings RV-1 to RV-6 of the review of the first
-cut, each with its test or run and latest result, are in
-doc/design_review.rst. Each design failure, with its cause and fix, is in
-doc/failures.rst. The recorded design runs are doc/block_figures.md
-(`make blocks`), doc/crossings.md (`make crossings`), doc/halfstep.md
-(`make halfstep`), doc/model_sweep.md (`make sweep`) and
-doc/model_fault.md (`make model_fault`), each with its generator.
+second reading, the findings RV-1 to RV-6 of the review of the first
+cut, RV-7 and RV-8 of the review of the signed-off design, and DR-13 and
+DR-14 of the review of revision 3, each with its test or run and latest
+result, are in doc/design_review.rst. Each design failure, with its cause
+and fix, is in doc/failures.rst. The recorded design runs are
+doc/block_figures.md (`make blocks`), doc/crossings.md (`make
+crossings`), doc/halfstep.md (`make halfstep`), doc/low_supply.md (`make
+low_supply`), doc/model_sweep.md (`make sweep`) and doc/model_fault.md
+(`make model_fault`), each with its generator. The block figures,
+crossings, half-step check, model sweep and model fault records were
+made before the power-up hold and were not run again.
 
-Every binding row is met. The one open item is the stretch row enob,
-estimated at 10.79 to 11.15 bits against 12 (section 8); it gates
-nothing, stands in signoff/pending with its best figure, which CI
-prints, and its attempts are recorded in doc/failures.rst.
+Every row of the specification is met. signoff/pending, which CI prints,
+holds the open items:
+
+- the project rows supply_good_release (ff_hot, one sample at 1.602 V
+  against 1.60 V) and supply_good_release_ss_cold (five samples under
+  1.55 V, the lowest 1.548 V), unmet after three recorded attempts
+  (section 13);
+- the stretch row enob, estimated at 10.79 to 11.15 bits against 12
+  (section 8), which gates nothing;
+- the second mirror ratio down to 10 kOhm (RANGE) and the drawn macro,
+  not built yet.

@@ -222,29 +222,98 @@ below.
        sensor_open_edges and sensor_open_supply (sign-off)
      - met: at most 54.2 % of the 100 kOhm period from 50 kOhm to a
        short, no rise, at most 32.6 uA shorted and 8.5 uA open
+
+The review of the signed-off design found the two faults below. Their
+latest results come from "CI", `bash .ci/run` on a fresh clone of commit
+1938e4f (`make check`: the own tests, then `signoff run` on both
+configurations), with the whole circuit carrying the extracted core and
+the other blocks, the supply-good detector among them, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
    * - RV-7
-     - the start-up row held only for a fast supply ramp; a counter
-       released early published a first word 27 % high
+     - the start-up row held only for a fast supply ramp: on a 400 us
+       ramp Q started near 0.81 V and the fourth period was 1.38 % short;
+       a counter released early published a first word 27 % high
      - serious
-     - supply-good detector holding the latch until VDD is good, READY
-       into the counter; devices of the threshold drawn as stacks of
-       wide units for matching (failures 46 to 50)
-     - rows supply_good_release (40 samples), supply_good_release_tt,
-       _ss_cold and _ff_hot (40 samples), supply_good_hysteresis (40
-       samples), supply_good_refs_release_* (project); supply_good at
-       every corner with 40 samples, supply_good_refs at every corner
-     - open: release 1.572 to 1.592 V at tt, 1.548 to 1.568 V at
-       ss_cold, 1.583 to 1.602 V at ff_hot (40 samples, schematic), so
-       ss_cold misses 1.55 V and ff_hot 1.60 V by about 2 mV; READY of
-       the macro 1.586, 1.562 and 1.595 to 1.597 V over the three
-       reference cases (tt, ss_cold, ff_hot, core extracted)
+     - supply-good detector (goomho_supply_good) holding the latch reset
+       until VDD is good, its output the pin READY into the counter; the
+       start-up row takes the worst of 10 us, 100 us and 1 ms ramps
+     - row startup over the three ramps, the references and bias ramping
+       in the 100 us one (CI); rows supply_good_* and brownout_* (project,
+       CI)
+     - met: worst fourth-period error 0.0028 % at tt (100 us ramp), 0.0005 % at ss_cold and 0.055 % at ff_hot (1 ms ramp); first Q edge at
+       1.797, 1.678 and 1.584 V at tt on the 10 us, 100 us and 1 ms ramps, 1.560 V at ss_cold and 1.595 V at ff_hot on the 1 ms ramp; Q held through a 200 us dip to 1.2 V and within
+       0.0007 % on the fourth period after it; the release under mismatch
+       is open (DR-13)
    * - RV-8
      - the model's agreement is taken at 1 MOhm, where its switch charges,
        delays and lag are read, so it is partly its own fit
      - moderate
      - the model bench also runs the whole circuit at 100k, 300k, 3M,
        10M and 20M, periods that no fit reads
-     - row model_unfitted (project), model bench at every corner on
-       commit c6fb65c; tests in tests/model.test
+     - row model_unfitted (project, CI); tests in tests/model.test
      - met: 0.296, 0.258 and 0.192 % at tt, ss_cold and ff_hot against
        2 %; 100k reads -0.24 to -0.37 %, 20M +0.08 to +0.23 %
+
+The review of revision 3 of the plan found DR-10 to DR-15. DR-10, DR-11,
+DR-12 and DR-15 belong to the second mirror ratio, which is not built yet
+and stands in signoff/pending; the two that the power-up hold carries are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - DR-13
+     - no reference on the kit meets the release window; a MOS threshold
+       moves about 0.25 V over the corners, and a divider against the
+       references releases at once or never when they ramp
+     - serious
+     - a threshold of four device voltages whose corner shifts cancel
+       (Vsg(P) + Vgs(Nlvt) + Vgs(N) - Vsg(Plvt)), no reference or bias
+       input; each device drawn as stacks of wide units for matching;
+       the window from the low-supply sweep (make low_supply,
+       doc/low_supply.md): good supply 1.56, 1.55 and 1.52 V
+     - rows supply_good_release, _tt, _ss_cold, _ff_hot and
+       supply_good_hysteresis, 40 samples at every corner;
+       supply_good_refs rows with the references present, ramping and
+       200 us late (project, CI); failures 46 to 51
+     - open: nominal release 1.579, 1.555 and 1.590 V at tt, ss_cold and ff_hot (supply_good bench, commit ad9c972); 40 samples 1.5722 to 1.5916 V at
+       tt (met), 1.5480 to 1.5682 V at ss_cold (1.55 V missed by 2.0 mV)
+       and 1.5833 to 1.6022 V at ff_hot (1.60 V missed by 2.2 mV), both in
+       signoff/pending after three recorded attempts (failures 48 to 50);
+       READY of the macro on a 1 ms ramp 1.5857, 1.5615 and 1.5950 to
+       1.5970 V, the three reference cases within 2.0 mV
+   * - DR-14
+     - a hold and release published wrong words flagged valid: the first
+       half period from the rail (8.8 T, 10 % high), and a 1 ms brown-out
+       inside a window (4096 + 16000 counts)
+     - serious
+     - the counter takes READY through its own synchroniser, drops an
+       open window unpublished while READY is low, stops its count, and
+       discards the first whole period after the release; the model holds
+       Q low with VINT at the rail while READY is low
+     - counter bench cases release_from_hold, brownout_mid_window and
+       ready_toggle_stopped, the reset test with ready unknown, low and
+       high (CI); the planted fault counter_ignores_ready (faults check,
+       CI)
+     - fixed: 0 failures in 14 cases, first words 0.000 counts from eight
+       periods, nothing published while held, 0 unknown bits; with the
+       fault the bench reads 3 failures (first word 4544 counts, an
+       interrupted window published as 20203, an overflow during a 70 ms
+       hold)

@@ -502,3 +502,27 @@ floor by 2.0 mV and ff_hot the 1.60 V ceiling by 2.2 mV. The corners sit
 sum's process slope: a term that moves with the threshold by about 25 mV
 a corner more than the present sum, or a CTAT term of about -0.7 mV/K
 (the parasitic PNP), would centre both ends; neither was tried.
+
+51. Supply-good rows: a mismatch set at tt alone
+------------------------------------------------
+The rows supply_good_release (at most 1.60 V) and supply_good_hysteresis
+were given 40 samples but no corner list, and a row with samples and no
+corners draws its samples at the typical corner alone. The first CI run
+on commit b742f03 therefore held the 1.60 V ceiling only over the tt
+samples (1.5722 to 1.5916 V), never ran the detector at ss_cold and
+ff_hot nominal, and failed on its own pending row for the ff_hot
+samples: "nothing fails under the pending row". Both rows now list every
+corner, and the ff_hot samples read 1.5833 to 1.6022 V against 1.60 V
+(`signoff sim ... supply_good --corner ff_hot`), which the pending row
+records.
+
+52. Brown-out bench: the release edge read as a held edge
+---------------------------------------------------------
+The first brown-out post counted Q edges from 2 us after READY's fall up
+to READY's rise, and read one held edge at tt (brownout bench, schematic
+blocks, core extracted). Q is released by the hold signal itself and
+rises a few nanoseconds before the READY pin, which is one inverter and
+its load further on, so the count took the release edge, and the periods
+counted from READY's rise skipped it. Held edges now stop, and periods
+start, 2 us before READY's rise; the test brownout-1.2b in
+tests/startup.test puts Q's release 0.2 us ahead of READY.

@@ -16,50 +16,70 @@ VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
                                [integrator: OTA, Cf = 2 pF] -> VINT
     VINT > VH -> [comparator H] -> R --+
     VINT < VL -> [comparator L] -> S --+-> [NOR SR latch] -> Q, QN -> steer, pins
-                                                              |
-                              clk 16 MHz, rst_n -> [counter: 2-flop sync, 8 periods]
+                                                ^ HOLD        |
+                   VDD -> [supply_good: hysteresis] -> READY  |
+                                                       |      |
+              clk 16 MHz, rst_n -> [counter: 2-flop syncs on q and ready, 8 periods]
                                                               -> word[19:0], valid, overflow
 ```
 
+A supply-good detector holds the latch reset, with Q still, until VDD is good, and raises READY; the counter drops any window that a hold interrupts and discards the first period after a release.
+
+The macro's pins are listed below.
+
+| Pin | Direction | Nominal | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | |
+| VREF | input | 0.5 V | voltage forced across the sensor |
+| VH, VL | input | 1.1 V, 0.7 V | window thresholds; VCM is their mean |
+| IBIAS | input | 100 nA into the pin | master bias |
+| SENSE | analog | 0.5 V | sensor from SENSE to VSS |
+| Q, QN | output | CMOS | square wave, T = 16 Cf R; Q low and still while held |
+| READY | output | CMOS | high once VDD is good; into the counter's ready |
+
 ## Results
 
-The table below gives each row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), its corner, its view and its run. "Sign-off" is `make signoff` on commit 1e4932d; "jitter bench" is `signoff sim signoff/goomho.toml jitter` at each corner on commit 240af5e. The whole circuit carries the drawn core extracted (capacitance only) and the other blocks on the schematic; the phase margins come from AC runs of the schematic blocks. `doc/datasheet.rst` gives every corner.
+The table below gives each row of the specification, and the project's own rows, with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), its corner and its view. Every figure is from "CI", `bash .ci/run` on a fresh clone of commit 1938e4f, which ran `make check` (own tests, then `signoff run` on both configurations). The whole circuit carries the drawn core extracted (capacitance only) and the other blocks, the supply-good detector among them, on the schematic; the phase margins come from AC runs of the schematic blocks. `doc/datasheet.rst` gives every corner.
 
-| Row | Figure | Limit | Corner | View | Run | Status |
-|---|---|---|---|---|---|---|
-| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | sign-off | met |
-| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | sign-off | met |
-| linearity, 100k to 20M | 0.315 % | 2 % max | ss_cold | core extracted | sign-off | met |
-| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | sign-off | met |
-| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | sign-off | met |
-| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | sign-off | met |
-| power at 100 kOhm | 26.48 uW | 40 uW max | tt | core extracted | sign-off | met |
-| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | sign-off | met |
-| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | sign-off | met |
-| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | sign-off | met |
-| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | sign-off | met |
-| startup: fourth period | 0.0010 % | 1 % max | tt | core extracted | sign-off | met |
-| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | sign-off | met |
-| model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | sign-off | met |
-| model_unfitted: model against transistors at 300k, 3M, 10M (project row) | 0.296 % | 2 % max | tt | model against core extracted | model bench, commit c6fb65c | met |
-| counter: bench failures | 0 | 0 | logic | RTL around the model, Icarus | sign-off | met |
-| counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | sign-off | met |
-| flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | sign-off | met |
-| flow setup slack, slow / fast | 4.215 / 4.649 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | sign-off | met |
-| flow hold slack, slow / fast | 0.228 / 0.102 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | sign-off | met |
-| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | sign-off | met |
-| sensor_short_supply (project row) | 32.6 uA | 100 uA max | ff_hot | core extracted | sign-off | met |
-| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | sign-off | met |
-| sensor_open_supply (project row) | 8.49 uA | 10 uA max | ff_hot | core extracted | sign-off | met |
-| linearity_high, 20M to 100M (stretch) | 0.148 % | 5 % max | tt | core extracted | sign-off | met |
-| enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 10.99, ss_cold 11.15) | model, jitter estimated from .noise | jitter bench | not met |
-| supply_good_release (project rows) | 1.593 V (tt 1.582, ss_cold 1.559) | 1.60 V max; above the good supply 1.56, 1.55, 1.52 V | ff_hot | schematic | supply_good bench | met |
-| supply_good_hysteresis (project row) | 90.9 mV | 30 mV min | tt | schematic | supply_good bench | met |
-| supply_good_current (project row) | 0.115 uA | 0.3 uA max | tt | schematic | supply_good bench | met |
-| supply_good_refs_spread (project row) | 2.0 mV (tt 0.17, ss_cold 0.004) | 5 mV max | ff_hot | core extracted | supply_good_refs bench | met |
-| goomho_core DRC, LVS, core_mirror | no error, match, 0.14 % | 0, match, +-2 % | every corner | layout | sign-off | met |
+| Row | Figure | Limit | Corner | View | Status |
+|---|---|---|---|---|---|
+| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | met |
+| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | met |
+| linearity, 100k to 20M | 0.314 % | 2 % max | ss_cold | core extracted | met |
+| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | met |
+| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | met |
+| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | met |
+| power at 100 kOhm | 26.64 uW | 40 uW max | tt | core extracted | met |
+| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | met |
+| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | met |
+| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | met |
+| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | met |
+| startup: fourth period, worst of 10 us, 100 us and 1 ms ramps | 0.055 % (1 ms ramp) | 1 % max | ff_hot | core extracted | met |
+| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | met |
+| model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | met |
+| model_unfitted: 300k, 3M, 10M (project row) | 0.296 % | 2 % max | tt | model against core extracted | met |
+| counter: bench failures, 14 cases | 0 | 0 | logic | RTL around the model, Icarus | met |
+| counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | met |
+| flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | met |
+| flow setup slack, slow / fast | 4.112 / 4.629 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | met |
+| flow hold slack, slow / fast | 0.245 / 0.109 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | met |
+| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | met |
+| sensor_short_supply (project row) | 32.8 uA | 100 uA max | ff_hot | core extracted | met |
+| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | met |
+| sensor_open_supply (project row) | 8.67 uA | 10 uA max | ff_hot | core extracted | met |
+| supply_good_release, 40 samples (project row) | 1.6022 V | 1.60 V max | ff_hot, sample 17 | schematic | not met |
+| supply_good_release_tt / _ss_cold / _ff_hot, 40 samples (project rows) | 1.5722 / 1.5480 / 1.5833 V | 1.56 / 1.55 / 1.52 V min | ss_cold, sample 36 | schematic | not met at ss_cold |
+| supply_good_hysteresis, 40 samples (project row) | 64.8 mV | 30 mV min | ff_hot | schematic | met |
+| supply_good_current at 1.8 V (project row) | 0.087 uA | 0.3 uA max | tt | schematic | met |
+| supply_good_refs: READY on a 1 ms ramp, references present, ramping, 200 us late (project rows) | 1.5970 V, spread 1.99 mV | inside the window above, 5 mV max | ff_hot | core extracted | met |
+| brownout: Q edges while READY is low, fourth period after (project rows) | 0, 0.0006 % | 0, 1 % max | every corner, tt | core extracted | met |
+| linearity_high, 20M to 100M (stretch) | 0.144 % | 5 % max | tt | core extracted | met |
+| enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 11.00, ss_cold 11.15) | model, jitter estimated from .noise | not met |
+| goomho_core DRC, LVS, core_mirror | no error, match, within 2 % | 0, match, +-2 % | every corner | layout | met |
 
-The supply-good rows come from `signoff sim signoff/goomho.toml supply_good` and `supply_good_refs` at each corner, run once after the detector was wired in; `make signoff` has not been run since, and the other rows are from the sign-off named above. Every binding row is met, and `signoff run signoff/goomho.toml` and `signoff run signoff/goomho_core.toml` each end in SIGNOFF PASS. The stretch row enob is not met: the estimated jitter of the eight-period word gives 10.99 bits at tt, against 12. It is a stretch row, which gates nothing; it stands in `signoff/pending`, which CI prints, with its best figure and the attempts recorded in `doc/failures.rst`. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+Every row of the specification is met. `signoff run signoff/goomho_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/goomho.toml` in SIGNOFF OPEN: the supply-good release misses its window under mismatch by about 2 mV at ss_cold and ff_hot (the corners sit 35 mV apart against windows of 1.55 to 1.60 V and 1.52 to 1.60 V, with 4.5 to 4.8 mV of sigma), and after three recorded attempts (doc/failures.rst, entries 48 to 50) both rows stand in `signoff/pending`, which CI prints, with their best figures. Only SIGNOFF PASS is signed off. The stretch row enob is not met either; it gates nothing and stands in `signoff/pending` with its attempts. The second mirror ratio (RANGE) and the drawn macro are not built yet and are listed there too. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+
+CI took 1958 s (32.6 minutes) of wall time on 8 cores on commit 1938e4f, over the 30 minutes that it aims at; an earlier run of nearly the same content on commit b742f03 took 29.2 minutes. The whole-circuit mismatch set of the locked gain_mismatch row takes about two thirds of the CPU time (120 runs, about 160 CPU minutes), and the power-up benches added with the hold (three start-up ramps, brown-out, supply-good samples and reference cases, the model's unfitted points) about 33 CPU minutes.
 
 ## Use
 
@@ -87,7 +107,7 @@ Design runs kept outside CI, each recorded with its generator:
 
 ## Tools
 
-The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout picture needs the klayout module of `$PYTHON_EXE`, and the plots gnuplot (Debian's gnuplot-nox). `make signoff` took 24 minutes (157 CPU minutes) of wall time on 8 cores on commit 1e4932d, against the 30 minutes that CI aims at.
+The project needs, on the machine image: ngspice, Tcl 8.6 with tcltest, make, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout picture needs the klayout module of `$PYTHON_EXE`, and the plots gnuplot (Debian's gnuplot-nox). CI's wall time is given under Results.
 
 ## Views
 
