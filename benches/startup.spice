@@ -18,6 +18,7 @@
 .csparam stepscale = {stepscale}
 .param ramp = 10u
 .param fine = {ramp * 1.45 / vdd}
+.csparam fine = {fine}
 .param tick = {64n * stepscale}
 .csparam supply = {vdd}
 
@@ -73,7 +74,6 @@ foreach ramp 10e-6 100e-6 1e-3
   tran $&tmax $&tstop 0 $&tmax uic
   wrdata startup_$&k v(q) v(xfix.vdd) v(xfix.ready)
   echo "ramp$&k = $ramp"
-  let fine = $ramp * 1.45 / supply
   echo "fine$&k = $&fine"
 end
 .endc
