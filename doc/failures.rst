@@ -512,9 +512,10 @@ on commit b742f03 therefore held the 1.60 V ceiling only over the tt
 samples (1.5722 to 1.5916 V), never ran the detector at ss_cold and
 ff_hot nominal, and failed on its own pending row for the ff_hot
 samples: "nothing fails under the pending row". Both rows now list every
-corner, and the ff_hot samples read 1.5833 to 1.6022 V against 1.60 V
-(`signoff sim ... supply_good --corner ff_hot`), which the pending row
-records.
+corner, so the samples run at ss_cold and ff_hot too, and the ff_hot
+samples read 1.5833 to 1.6022 V against 1.60 V (CI on 1938e4f), which the
+pending row records. CI still runs the detector at nominal only at tt;
+the nominal figures at ss_cold and ff_hot come from `signoff sim`.
 
 52. Brown-out bench: the release edge read as a held edge
 ---------------------------------------------------------
