@@ -56,10 +56,12 @@ XRB3  RB2   RB3   VSS       sky130_fd_pr__res_high_po       W=0.35 L=112.5
 XRB4  RB3   CMT   VSS       sky130_fd_pr__res_high_po       W=0.35 L=112.5
 
 * common-mode level shift
-* G sits one lvt diode below CMT, so the outputs settle Vsg(load) - Vsg(shift)
-* below VDD, at 0.84 V (ss_cold) to 0.99 V (ff_hot): room for the pair of
-* comparator H at 1.1 V and for the loads; body on its own source
-XMS   G     G     CMT   CMT sky130_fd_pr__pfet_01v8_lvt     W=10    L=2     ad=2.9    as=2.9    pd=20.58  ps=20.58
+* G sits one pfet diode in weak inversion below CMT, the loads' own
+* device type, so the outputs settle Vsg(load) - Vsg(shift), 0.39 to 0.46 V
+* below VDD at every process and temperature, whatever the supply: the pair
+* of comparator H at 1.1 V and the second-stage tail keep their headroom
+* down to 1.45 V, and the loads stay saturated; body on its own source
+XMS   G     G     CMT   CMT sky130_fd_pr__pfet_01v8         W=10    L=1     ad=2.9    as=2.9    pd=20.58  ps=20.58
 XTS1  G     NB    VSS   VSS sky130_fd_pr__nfet_01v8         W=1     L=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * second-stage tail
