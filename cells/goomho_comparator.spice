@@ -57,8 +57,8 @@ XRB4  RB3   CMT   VSS       sky130_fd_pr__res_high_po       W=0.35 L=112.5
 
 * common-mode level shift
 * G sits one pfet diode in weak inversion below CMT, the loads' own
-* device type, so the outputs settle Vsg(load) - Vsg(shift), 0.39 to 0.46 V
-* below VDD at every process and temperature, whatever the supply: the pair
+* device type, so the outputs settle Vsg(load) - Vsg(shift), 0.36 V
+* (ss_cold) to 0.44 V (ff_hot) below VDD, whatever the supply: the pair
 * of comparator H at 1.1 V and the second-stage tail keep their headroom
 * down to 1.45 V, and the loads stay saturated; body on its own source
 XMS   G     G     CMT   CMT sky130_fd_pr__pfet_01v8         W=10    L=1     ad=2.9    as=2.9    pd=20.58  ps=20.58
