@@ -5,14 +5,18 @@
 
 * switches into VG
 * L = 1 um cuts off-state leakage and DIBL at 70 C; minimum W for charge
-XMPS   VGP  GP   ISRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNS   VGN  GN   ISNK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS   VGP  GP   ISRC VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt: with its source near VG a standard NMOS is barely on at a low
+* supply, so ISNK settled VDD - Vgs and its step at each turn, a charge
+* from VG, moved with the supply; the lvt device sits in triode near VG
+XMNS   VGN  GN   ISNK VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dump switches
 * the idle current flows into VD, which stays within 0.2 V of VG, so both
 * mirror units of the idle output stay saturated
-XMPD   VD   GPB  ISRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMND   VD   GNB  ISNK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD   VD   GPB  ISRC VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drawn as one two-finger lvt device with XMNS
+XMND   VD   GNB  ISNK VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate drivers
 * separate chains, so a bench can open both switches at once

@@ -432,8 +432,10 @@ proc draw_steer {} {
             # the unused top gate contact, grown to metal1's minimum area
             rect metal1 [expr {$x - 0.145}] [expr {$py - 0.115}] [expr {$x + 0.145}] [expr {$py + 0.26}]
         } else {
-            # switch pair: W = 0.42, L = 1, sharing the current source strip
-            device ${type}_01v8 $x 0 w 0.42 l 1 nf 2 guard 1 viagl 100
+            # switch pair: W = 0.42, L = 1, sharing the current source strip;
+            # the NMOS pair is lvt, so it stays in triode at a low supply
+            set flavour [expr {$type eq "nfet" ? "01v8_lvt" : "01v8"}]
+            device ${type}_$flavour $x 0 w 0.42 l 1 nf 2 guard 1 viagl 100
             set sx [list [expr {$x - 1.29}] $x [expr {$x + 1.29}]]
             set gx [list [expr {$x - 0.645}] [expr {$x + 0.645}]]
             set py [pad_y $type 0.42]
