@@ -1,6 +1,6 @@
-* startup: whole circuit from supply ramps of 10 us, 100 us and 1 ms at 1 MOhm
+* startup: whole circuit from supply ramps of 10 us, 100 us and 1 ms, 1 MOhm unless rsense is set
 * ============================================================================
-* startup.spice    fourth period after each of three supply ramps, 1 MOhm
+* startup.spice    fourth period and first word after three supply ramps
 * ============================================================================
 
 * ---------------------------------------------------------------------------
@@ -16,17 +16,23 @@
 * stepscale halves every step limit for the half-step check (make halfstep)
 .param stepscale = 1
 .csparam stepscale = {stepscale}
+.param rsense = 1meg
+.csparam rsense = {rsense}
+.param law = {32p * rsense}
+.csparam law = {law}
 .param ramp = 10u
 .param fine = {ramp * 1.45 / vdd}
 .csparam fine = {fine}
-.param tick = {64n * stepscale}
+* the law's period over 500 (64 ns at 1 MOhm), at most 256 ns as on the
+* linearity bench
+.param tick = {min(law / 500, 256n) * stepscale}
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
 * Force
 * ---------------------------------------------------------------------------
 VSUP    VSUP   0      pwl(0 0 {ramp} {vdd})
-RSENSOR SENSE  0      1meg
+RSENSOR SENSE  0      {rsense}
 CSENSOR SENSE  0      5p
 
 * step limit
@@ -48,9 +54,12 @@ XFIX    VSUP SENSE Q QN goomho_fixture
 * Every node starts at zero, so each run pays the whole lead-in from the
 * rails. Run 2 ramps the references and the bias with the supply, from zero
 * to their values at the end of the ramp; runs 1 and 3 have them present
-* from the start. Each run lasts 360 us past the time that VDD passes
-* 1.62 V, by which every corner has released: at ss_cold that is the
-* first period from the rail and eight more.
+* from the start. Each run lasts 15 periods of the law, and at least
+* 150 us, past the time that VDD passes 1.62 V, by which every corner has
+* released: at ss_cold that is the first period from the rail and eleven
+* more, the first word (periods 2 to 9 after READY rises) and a settled
+* period after it. At 100 kOhm the 150 us leave the V-to-I over 100 us
+* after the word to recover from its wind-up before the last period.
 .control
 set num_threads=1
 save v(q) v(xfix.vdd) v(xfix.ready)
@@ -69,12 +78,17 @@ foreach ramp 10e-6 100e-6 1e-3
   if supply > 1.62
     let reach = $ramp * 1.62 / supply
   end
-  let tstop = reach + 360e-6
+  let tail = 15 * law
+  if tail < 150e-6
+    let tail = 150e-6
+  end
+  let tstop = reach + tail
   let tmax = 1e-6 * stepscale
   tran $&tmax $&tstop 0 $&tmax uic
   wrdata startup_$&k v(q) v(xfix.vdd) v(xfix.ready)
   echo "ramp$&k = $ramp"
   echo "fine$&k = $&fine"
 end
+echo "rsense_ohm = $&rsense"
 .endc
 .end

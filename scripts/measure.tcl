@@ -1330,3 +1330,69 @@ proc measure::good_supply {supplies periods tolerance_pct} {
     }
     return $good
 }
+
+# Shift of each period of a supply sweep against the period at the own
+# supply, in percent, in the order given. The sweep must hold the own
+# supply once as its highest (within 1 mV), reach down to floor, and leave
+# no gap wider than max_gap between neighbouring supplies from floor up.
+proc measure::supply_shifts {supplies periods own floor max_gap} {
+    if {[llength $supplies] != [llength $periods] || [llength $supplies] < 2} {
+        error "measure: a supply sweep needs two or more supplies, each with a period"
+    }
+    foreach value [concat $supplies $periods [list $own $floor $max_gap]] {
+        if {![finite $value] || $value <= 0.0} {
+            error "measure: not a positive supply, period or bound: $value"
+        }
+    }
+    set sorted [lsort -real -decreasing $supplies]
+    if {abs([lindex $sorted 0] - $own) > 1e-3} {
+        error "measure: the highest supply [lindex $sorted 0] V is not the own supply $own V"
+    }
+    if {abs([lindex $sorted 1] - $own) <= 1e-3} {
+        error "measure: the own supply $own V appears twice"
+    }
+    if {[lindex $sorted end] > $floor + 1e-6} {
+        error "measure: the sweep starts at [lindex $sorted end] V, above $floor V"
+    }
+    foreach high [lrange $sorted 0 end-1] low [lrange $sorted 1 end] {
+        if {$high > $floor && $high - $low > $max_gap + 1e-6} {
+            error "measure: gap from $low to $high V is wider than $max_gap V"
+        }
+    }
+    set reference [lindex $periods [lsearch -real $supplies [lindex $sorted 0]]]
+    return [lmap period $periods {expr {100.0 * ($period / $reference - 1.0)}}]
+}
+
+# The counter's first word after a release: Q in column 1, READY in
+# ready_column. Rising Q edges are counted from READY's rise (through
+# level, read once; READY falling again fails); the counter discards the
+# period from the first to the second and publishes the next eight, so the
+# word is the time from the second rise to the tenth. It is held against
+# the last whole period of the run, which must end after the word: at least
+# eleven periods after the release. Pulses shorter than min_pulse_s are
+# taken out first.
+proc measure::first_word {rows level ready_column} {
+    variable min_pulse_s
+    set ready_rises [crossings $rows $level rise 0.0 $ready_column]
+    if {[llength $ready_rises] == 0} {
+        error "measure: READY never rises through $level"
+    }
+    set ready [lindex $ready_rises 0]
+    if {[llength [crossings $rows $level fall $ready $ready_column]] > 0} {
+        error "measure: READY falls again after its rise at $ready s"
+    }
+    set rises {}
+    foreach edge [clean_edges $rows $level $min_pulse_s $ready] {
+        if {[lindex $edge 1] eq "rise"} {
+            lappend rises [lindex $edge 0]
+        }
+    }
+    if {[llength $rises] < 12} {
+        error "measure: only [expr {max([llength $rises] - 1, 0)}] periods after READY rises, eleven needed"
+    }
+    set word [expr {[lindex $rises 9] - [lindex $rises 1]}]
+    set settled [expr {[lindex $rises end] - [lindex $rises end-1]}]
+    return [dict create ready_s $ready word_s $word settled_s $settled \
+        periods [expr {[llength $rises] - 1}] \
+        error_pct [error_pct [expr {$word / 8.0}] $settled]]
+}

@@ -15,6 +15,14 @@
 #                             at each corner, transistors, core extracted
 #
 # Every figure is read from the run's post logs; a missing one fails.
+#
+# Usage: tclsh scripts/plots.tcl --low_supply LABEL, after make low_supply
+# wrote build/plots/low_supply_CORNER_TEMP_R.dat, writes
+#
+#   doc/plots/low_supply.png  period against supply, unheld, 1 MOhm and
+#                             100 kOhm, each corner at 0 and 70 C, as the
+#                             shift against the corner's own supply, core
+#                             extracted
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
@@ -126,6 +134,52 @@ plot [-20:20] \
     exec gnuplot $path 2>@1
 }
 
+# Period against supply from the data of make low_supply, two panels.
+proc low_supply_plot {label} {
+    global root corners
+    set work [file join $root build plots]
+    set out [file join $root doc plots]
+    file mkdir $out
+    set panels {}
+    foreach ohm {1e+06 1e+05} title {"1 MOhm" "100 kOhm"} {
+        set curves {}
+        foreach corner $corners {
+            foreach temp {0 70} {
+                set path [file join $work low_supply_${corner}_${temp}_$ohm.dat]
+                if {![file readable $path]} {
+                    error "no data $path: run make low_supply first"
+                }
+                lappend curves "\"$path\" using 1:3 with linespoints title \"$corner, $temp C\" noenhanced"
+            }
+        }
+        lappend panels "set title \"Period against supply, $title, hold forced off, core extracted\"\nplot \[1.43:2.0\] [join $curves {, }]"
+    }
+    set script [string map [list @OUT@ $out @LABEL@ $label] {
+set terminal pngcairo size 640,720 font "sans,10"
+set output "@OUT@/low_supply.png"
+set grid
+set key top right
+set xlabel "supply (V)"
+set ylabel "shift against the own supply (%)"
+set label 1 "@LABEL@" at screen 0.99, screen 0.01 right font "sans,7"
+set arrow 1 from 1.5, graph 0 to 1.5, graph 1 nohead dt 2
+set multiplot layout 2,1
+}]
+    append script [join $panels "\n"] "\nunset multiplot\n"
+    set path [file join $work low_supply.gp]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    exec gnuplot $path 2>@1
+}
+
+if {[lindex $argv 0] eq "--low_supply" && [llength $argv] == 2} {
+    if {[catch {low_supply_plot [lindex $argv 1]} message]} {
+        puts stderr "plots: $message"
+        exit 1
+    }
+    exit 0
+}
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/plots.tcl RUN SWEEP LABEL"
     exit 2

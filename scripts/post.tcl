@@ -52,12 +52,28 @@ proc post_osc {} {
     say period_error_pct [expr {100.0 * ($period / $law - 1.0)}]
 }
 
+# Period at each supply of the sweep, its shift against the own supply,
+# and the good supply: the lowest from which every period up to the own
+# supply lies within 0.2 % of the period there.
 proc post_low_supply {} {
     global q_level
     set figures [log_figures]
-    set period [measure::last_period [measure::read_table [run_file low_supply_q.txt]] $q_level]
-    say supply_v [measure::figure $figures supply_v]
-    say period_us [expr {$period * 1e6}]
+    set own [measure::figure $figures supply_v]
+    set supplies {}
+    set periods {}
+    for {set k 1} {[dict exists $figures supply$k]} {incr k} {
+        lappend supplies [dict get $figures supply$k]
+        lappend periods [measure::last_period [measure::read_table [run_file low_supply_$k]] $q_level]
+    }
+    set shifts [measure::supply_shifts $supplies $periods $own 1.50 0.1]
+    say rsense_ohm [measure::figure $figures rsense_ohm]
+    say supply_v $own
+    foreach supply $supplies period $periods shift $shifts {
+        set tag [format %.0f [expr {100.0 * $supply}]]
+        say period_${tag}_us [expr {$period * 1e6}]
+        say shift_${tag}_pct $shift
+    }
+    say good_supply_v [measure::good_supply $supplies $periods 0.2]
 }
 
 # Release on the way up, hold on the way down, and the mean supply current
@@ -123,28 +139,54 @@ proc post_supply {} {
     say period_shift_pct [measure::spread_pct $periods [lindex $periods 1]]
 }
 
+# The 100 kOhm period at the three supplies and its spread against 1.8 V.
+proc post_supply_100k {} {
+    global q_level
+    set figures [log_figures]
+    set periods {}
+    foreach tag {162 180 198} {
+        set period [measure::last_period [measure::read_table [run_file supply_100k_$tag]] $q_level]
+        say period_${tag}_us [expr {$period * 1e6}]
+        lappend periods $period
+    }
+    say rsense_ohm [measure::figure $figures rsense_ohm]
+    say period_shift_pct [measure::spread_pct $periods [lindex $periods 1]]
+}
+
+# Per ramp: the fourth period from the first Q edge against the last, and
+# the counter's first word (periods 2 to 9 after READY rises) against
+# eight times the last; the worst ramp of each.
 proc post_startup {} {
     global q_level
     set figures [log_figures]
     set errors {}
+    set word_errors {}
     for {set k 1} {[dict exists $figures ramp$k]} {incr k} {
         set rows [measure::read_table [run_file startup_$k] 6]
         set run [measure::startup_run $rows $q_level 3 [measure::figure $figures fine$k]]
         set ready [measure::value_at_edge $rows 3 $q_level 5 rise]
+        set word [measure::first_word $rows $q_level 5]
         say ramp${k}_us [expr {[measure::figure $figures ramp$k] * 1e6}]
         say ready_supply${k}_v $ready
         say first_edge_supply${k}_v [dict get $run first_edge_supply_v]
         say fourth_period${k}_us [expr {[dict get $run fourth_s] * 1e6}]
         say settled_period${k}_us [expr {[dict get $run settled_s] * 1e6}]
         say fourth_period_error${k}_pct [dict get $run error_pct]
+        say first_word${k}_us [expr {[dict get $word word_s] * 1e6}]
+        say first_word_error${k}_pct [dict get $word error_pct]
         lappend errors [dict get $run error_pct]
+        lappend word_errors [dict get $word error_pct]
     }
     if {[llength $errors] != 3} {
         error "post: [llength $errors] start-up runs, not three"
     }
+    say rsense_ohm [measure::figure $figures rsense_ohm]
     lassign [measure::largest $errors] worst index
     say worst_ramp [expr {$index + 1}]
     say fourth_period_error_pct $worst
+    lassign [measure::largest $word_errors] worst index
+    say worst_word_ramp [expr {$index + 1}]
+    say first_word_error_pct $worst
 }
 
 proc post_brownout {} {

@@ -80,4 +80,52 @@ test good-garbled {a word in place of a period fails} -body {
     measure::good_supply {1.5 1.8} {abc 32.3} 0.2
 } -returnCodes error -match glob -result {*not a supply and period*}
 
+# the low-supply sweep at tt as the deck runs it: 1.45 V up to 1.8 V
+set sweep {1.45 1.50 1.55 1.60 1.70 1.80}
+set sweep_periods {32.647 32.479 32.404 32.363 32.336 32.335}
+
+test shifts-known {shifts against the own supply, in the order given} -body {
+    set shifts [measure::supply_shifts $sweep $sweep_periods 1.8 1.50 0.1]
+    list [near [lindex $shifts 0] 0.9649 0.001] [near [lindex $shifts 2] 0.2134 0.001] \
+         [lindex $shifts end] [llength $shifts]
+} -result {1 1 0.0 6}
+
+test shifts-order {the sweep in the other order gives the same shifts reversed} -body {
+    set forward [measure::supply_shifts $sweep $sweep_periods 1.8 1.50 0.1]
+    set backward [measure::supply_shifts [lreverse $sweep] [lreverse $sweep_periods] 1.8 1.50 0.1]
+    expr {[lreverse $backward] eq $forward}
+} -result 1
+
+test shifts-sign {a period below the own one shifts negative} -body {
+    near [lindex [measure::supply_shifts {1.5 1.6} {31.0 32.0} 1.6 1.5 0.1] 0] -3.125 0.001
+} -result 1
+
+test shifts-own {the own supply must be the highest} -body {
+    measure::supply_shifts $sweep $sweep_periods 1.98 1.50 0.1
+} -returnCodes error -match glob -result {*not the own supply*}
+
+test shifts-twice {the own supply run twice fails} -body {
+    measure::supply_shifts {1.45 1.50 1.80 1.80} {32.6 32.4 32.3 32.3} 1.8 1.50 0.35
+} -returnCodes error -match glob -result {*appears twice*}
+
+test shifts-floor {a sweep that starts above the floor fails} -body {
+    measure::supply_shifts [lrange $sweep 2 end] [lrange $sweep_periods 2 end] 1.8 1.50 0.1
+} -returnCodes error -match glob -result {*above 1.5*}
+
+test shifts-gap {a gap wider than the bound fails} -body {
+    measure::supply_shifts {1.45 1.50 1.60 1.80} {32.6 32.4 32.3 32.3} 1.8 1.50 0.1
+} -returnCodes error -match glob -result {*gap from 1.60 to 1.80*}
+
+test shifts-gap-below {a gap below the floor is allowed} -body {
+    llength [measure::supply_shifts {1.30 1.50 1.60 1.62} {33.0 32.4 32.3 32.3} 1.62 1.50 0.1]
+} -result 4
+
+test shifts-garbled {a word in place of a period fails} -body {
+    measure::supply_shifts {1.5 1.6} {abc 32.0} 1.6 1.5 0.1
+} -returnCodes error -match glob -result {*not a positive*}
+
+test shifts-short {unequal lists fail} -body {
+    measure::supply_shifts {1.5 1.6} {32.0} 1.6 1.5 0.1
+} -returnCodes error -match glob -result {*each with a period*}
+
 cleanupTests
