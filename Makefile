@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: osc sim counter flow blocks crossings halfstep low_supply sweep model_fault plots test layout layout_png signoff check clean
 
 BLOCK_BENCHES := integ comp trip vtoi mirror chain headroom
-WHOLE_BENCHES := osc linearity linearity_high power supply startup brownout mismatch sensor
+WHOLE_BENCHES := osc linearity linearity_high power supply supply_100k low_supply startup brownout mismatch sensor
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_198 ff_hot_162 ss_rc_low ff_rc_high
 CROSS_BENCHES := osc integ comp trip vtoi mirror headroom

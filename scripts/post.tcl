@@ -155,13 +155,18 @@ proc post_supply_100k {} {
 
 # Per ramp: the fourth period from the first Q edge against the last, and
 # the counter's first word (periods 2 to 9 after READY rises) against
-# eight times the last; the worst ramp of each.
+# eight times the last; the worst ramp of each. Case 0 runs the three
+# ramps, case k the k-th alone.
 proc post_startup {} {
     global q_level
     set figures [log_figures]
     set errors {}
     set word_errors {}
-    for {set k 1} {[dict exists $figures ramp$k]} {incr k} {
+    set case [measure::figure $figures case]
+    set ran {}
+    foreach k {1 2 3} {
+        if {![dict exists $figures ramp$k]} continue
+        lappend ran $k
         set rows [measure::read_table [run_file startup_$k] 6]
         set run [measure::startup_run $rows $q_level 3 [measure::figure $figures fine$k]]
         set ready [measure::value_at_edge $rows 3 $q_level 5 rise]
@@ -177,15 +182,16 @@ proc post_startup {} {
         lappend errors [dict get $run error_pct]
         lappend word_errors [dict get $word error_pct]
     }
-    if {[llength $errors] != 3} {
-        error "post: [llength $errors] start-up runs, not three"
+    set expected [expr {$case == 0 ? {1 2 3} : [list [format %.0f $case]]}]
+    if {$ran ne $expected} {
+        error "post: start-up runs $ran, not $expected of case [format %.0f $case]"
     }
     say rsense_ohm [measure::figure $figures rsense_ohm]
     lassign [measure::largest $errors] worst index
-    say worst_ramp [expr {$index + 1}]
+    say worst_ramp [lindex $ran $index]
     say fourth_period_error_pct $worst
     lassign [measure::largest $word_errors] worst index
-    say worst_word_ramp [expr {$index + 1}]
+    say worst_word_ramp [lindex $ran $index]
     say first_word_error_pct $worst
 }
 
