@@ -116,4 +116,65 @@ test word-1.10 {a garbled data file fails} -body {
     measure::first_word [measure::read_table [file join $root tests cases garbled.txt] 6] 0.81 5
 } -returnCodes error -match glob -result {*}
 
+# The start-up post on a run folder: one ramp by case, or three for case 0.
+proc write_run {dir ks case} {
+    global periods
+    file delete -force $dir
+    file mkdir $dir
+    set log [open [file join $dir run.log] w]
+    foreach k $ks {
+        set handle [open [file join $dir startup_$k] w]
+        foreach row [word_rows 9e-6 10e-6 $periods] {
+            lassign $row t q - vdd - ready
+            puts $handle [format "%.9e %.6g %.9e %.6g %.9e %.6g" $t $q $t $vdd $t $ready]
+        }
+        close $handle
+        puts $log "ramp$k = 1e-05"
+        puts $log "fine$k = 5e-06"
+    }
+    puts $log "case = $case"
+    puts $log "rsense_ohm = 100000"
+    close $log
+}
+
+proc run_post {dir} {
+    global root env
+    set env(SIGNOFF_DIR) $dir
+    set code [catch {exec tclsh [file join $root scripts post.tcl] startup 2>@1} output]
+    return [list $code $output]
+}
+
+test post-startup-1.1 {case 3 alone prints the third ramp's word and the worst} -body {
+    set dir [file join [temporaryDirectory] startup_case3]
+    write_run $dir 3 3
+    lassign [run_post $dir] code output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $code [near [dict get $figures first_word_error3_pct] $expected 0.05] \
+        [near [dict get $figures first_word_error_pct] $expected 0.05] \
+        [dict get $figures worst_word_ramp] [dict exists $figures first_word_error1_pct]
+} -cleanup {
+    file delete -force $dir
+} -result {0 1 1 3 0}
+
+test post-startup-1.2 {case 0 with one ramp missing fails} -body {
+    set dir [file join [temporaryDirectory] startup_case0]
+    write_run $dir {1 3} 0
+    run_post $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *runs 1 3, not 1 2 3*}
+
+test post-startup-1.3 {case 2 that ran another ramp fails} -body {
+    set dir [file join [temporaryDirectory] startup_case2]
+    write_run $dir 3 2
+    run_post $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *runs 3, not 2*}
+
 cleanupTests
