@@ -48,8 +48,10 @@ XCC1  cz   n1   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC2  cz   n1   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * follower
-* lvt, W = 4 um for a low gate at 5 uA; L = 0.5 um keeps the gate node light
-XMF   ID   g    SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, W = 32 um: near weak inversion at 5 uA, so a triode follower needs
+* little more gate and g stays near its value as the drain headroom
+* returns; L = 0.5 um keeps the gate node light
+XMF   ID   g    SENSE VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * slew boost
 * pair at half a PMOS unit, FB side an eighth of the VREF side: at balance
@@ -92,6 +94,40 @@ XMJD  j    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 p
 XMJO  p    j    VSS  VSS sky130_fd_pr__nfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMJP  p    p    VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJQ  n1   p    VDD  VDD sky130_fd_pr__pfet_01v8     W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* anti-windup
+* Below about 1.55 V at 100 kOhm (ss_cold) the mirror input ID comes within
+* a few mV of SENSE and the follower drops into triode; unchecked, the OTA
+* winds g to VDD and n1 to VSS, and SENSE overshoots to 0.57 V for 80 us
+* once the supply is back. A pair compares ID with SENSE by their gates
+* alone: below about 30 mV of follower drain headroom the excess of the
+* ID side over a fixed sink lifts n1 through p and starves the rising
+* boost, so the second stage holds g at the edge of saturation and SENSE
+* follows ID up with the supply until the OTA takes over.
+* Off in range: at ss_cold, 1.62 V, 5 uA the headroom is 84 mV and the ID
+* side carries a third of the sink; hazard: any excess there is an offset
+* tail, one lengthened PMOS unit, about 46 nA; one device for headroom
+* down to 1.2 V
+XMWT  sw   PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair, equal halves; L = 1 um for weak inversion, a sharp threshold
+XMWS  VSS  SENSE sw  VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMWD  w    ID   sw   VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* threshold sink, eight NMOS units stacked, about 12 nA
+XMWK1 w    NB   wk1  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK2 wk1  NB   wk2  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK3 wk2  NB   wk3  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK4 wk3  NB   wk4  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK5 wk4  NB   wk5  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK6 wk5  NB   wk6  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK7 wk6  NB   wk7  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWK8 wk7  NB   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* excess diode
+XMWE  w    w    VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sixteenfold into p, twofold on into n1 by XMJQ: a few nA of excess
+* beat the 55 nA of first-stage tails
+XMWO  p    w    VSS  VSS sky130_fd_pr__nfet_01v8     W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sixteenfold steal from k: rising boost off while g is held
+XMWB  k    w    VSS  VSS sky130_fd_pr__nfet_01v8     W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * current limit
 * past about 12 uA of Is the excess of a copy over a fixed sink, mirrored
 * eightfold, takes the 300 nA load of g away from the follower; with SENSE
