@@ -88,7 +88,7 @@ low_supply: layout
 	@mkdir -p build/runs
 	@rm -rf $(foreach c,$(CORNERS),$(foreach r,$(LOW_SUPPLY_R),build/runs/low_supply.$(c).$(r)))
 	@for corner in $(CORNERS); do for r in $(LOW_SUPPLY_R); do echo $$corner $$r; done; done | \
-	    xargs -P 2 -n 2 sh -c 'signoff sim $(CONFIG) low_supply --corner $$0 --at temp=0,70 --at rsense=$$1 -j 1 \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CONFIG) low_supply --corner $$0 --at temp=0,70 --at rsense=$$1 -j 1 \
 	        --out build/runs/low_supply.$$0.$$1 > build/runs/low_supply.$$0.$$1.log 2>&1; \
 	        grep -q "^SIGNOFF ERROR" build/runs/low_supply.$$0.$$1.log && { cat build/runs/low_supply.$$0.$$1.log; exit 1; }; true'
 	@{ echo "Low-supply sweep"; echo "================"; echo; \
@@ -107,11 +107,13 @@ low_supply: layout
 # the start-up bench at 100 kOhm and 20 MOhm, one ramp a run, at every
 # corner, two runs at a time: the points of row startup_word, recorded in
 # doc/startup_word.md with each run's figures and the rows' verdicts
+# parallel runs of the recorded sweeps; one thread a run
+JOBS ?= 2
 STARTUP_WORD_R := 1e5 2e7
 startup_word: layout
 	@mkdir -p build/runs
 	@for corner in $(CORNERS); do for r in $(STARTUP_WORD_R); do for c in 1 2 3; do echo $$corner $$r $$c; done; done; done | \
-	    xargs -P 2 -n 3 sh -c 'signoff sim $(CONFIG) startup --corner $$0 --at rsense=$$1 --at case=$$2 -j 1 \
+	    xargs -P $(JOBS) -n 3 sh -c 'signoff sim $(CONFIG) startup --corner $$0 --at rsense=$$1 --at case=$$2 -j 1 \
 	        --out build/runs/startup_word.$$0.$$1.$$2 > build/runs/startup_word.$$0.$$1.$$2.log 2>&1; \
 	        grep -q "^startup .*first_word_error_pct=" build/runs/startup_word.$$0.$$1.$$2.log || \
 	        { cat build/runs/startup_word.$$0.$$1.$$2.log; exit 1; }'

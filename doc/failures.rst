@@ -527,3 +527,71 @@ its load further on, so the count took the release edge, and the periods
 counted from READY's rise skipped it. Held edges now stop, and periods
 start, 2 us before READY's rise; the test brownout-1.2b in
 tests/startup.test puts Q's release 0.2 us ahead of READY.
+
+53. Comparator second stage without headroom at a low supply
+------------------------------------------------------------
+With the level shift of the first stage in an lvt PMOS, the first-stage
+outputs sat 0.78 V (ss_cold) to 0.99 V (ff_hot) below VDD, so the
+second-stage tail kept 35 mV at ss_cold and 8 mV at ff_hot at 1.45 V,
+and only 75 mV at ff_hot, 1.62 V, inside the range; comparator H's input
+pair kept 12 mV of Vds at ff_hot, 1.45 V (trip bench, schematic). Its
+slow trip moved 3.4 mV at ff_hot between 1.45 and 1.62 V. The shift is
+now a pfet_01v8 diode, the loads' own type, so the outputs sit 0.36 to
+0.44 V below VDD at any supply; at 1.45 V the second-stage tails keep
+0.35 to 0.38 V, H's pair 0.49 V or more, and the slow trips move under
+0.04 mV from 1.62 V. Trip sigma over 20 samples at ss_cold is unchanged
+(1.75 and 1.79 mV against 1.76 and 1.80 mV).
+
+54. Bias lines rising with the supply
+-------------------------------------
+The NB and PB copies in goomho_bias had no cascode, so channel-length
+modulation raised every tail 6.1 % from 1.62 to 1.98 V at ss_cold (NB
+copy 95.6 to 101.4 nA), and every block grew faster at the higher
+supply: half of the 100 kOhm period shift at ss_cold (0.735 % with the
+new comparators alone, 0.386 % with cascoded lines; low_supply bench at
+100 kOhm, core extracted). The copies and both diodes now carry lvt
+cascodes, so the lines hold 96.04 to 96.21 nA over the range at no added
+current; the tails sit 3 to 4 % lower at tt, 1.8 V.
+
+55. The 100 kOhm supply shift lay in the sink switch
+----------------------------------------------------
+The comparators and latch, held on 1.62 V while the rest of the circuit
+ran on 1.98 V, made only 5.3, 5.9 and 21.1 ns of the 31.1, 25.1 and
+32.6 ns that the 100 kOhm period moved at ss_cold, tt and ff_hot (whole
+circuit, core extracted). The rest was the steer's NMOS sink switch: its
+gate swings to VDD but its source sits near VG, so a standard NMOS ran
+saturated, ISNK settled VDD - Vgs (0.752 V at 1.50 V, 0.849 V at 1.62 V,
+VG 0.898 V, ss_cold, 1 MOhm), and the charge of its step from the idle
+level at each lower turn moved with the supply; the bottom turn took
+115 ns longer at 1.50 than at 1.62 V. The switch pair, one two-finger
+device with the sink dump, is now nfet_01v8_lvt, which sits in triode
+near VG at every supply. The 1 MOhm period at 1.50 V then lies 0.126 %
+from that at 1.62 V at ss_cold (0.330 % before), and the 100 kOhm period
+moves 0.188 % from 1.62 to 1.98 V at ss_cold (0.386 % before; low_supply
+bench, core extracted, with goomho_core drawn anew, DRC and LVS clean).
+
+56. Start-up bench past its time limit at 100 kOhm
+--------------------------------------------------
+With the three ramps in one run and 360 us after each, the start-up bench
+at 100 kOhm and ss_cold was still running at its 30-minute limit. The
+whole circuit at 100 kOhm costs 2 to 3 CPU seconds a simulated
+microsecond whatever the step limit (25.6, 12.8 and 6.4 ns cost the
+same), because its edges set the step. The bench now runs one ramp a
+case, so the cases run side by side, and the run after VDD reaches
+1.62 V is 17 periods of the law with a floor of 150 us.
+
+57. Twice the steps at 20 MOhm
+------------------------------
+The repeating source that puts a step corner at every tick added two
+steps a tick over the 11 ms of a 20 MOhm start-up run. Above 3 MOhm the
+tran step limit is now the tick itself, and no corners are added: 15.1
+against 5.6 CPU minutes a ramp with the same periods (561.61 us at
+ff_hot, 10 us ramp).
+
+58. Start-up run too short for the first word
+---------------------------------------------
+At ss_cold after the 10 us ramp READY rises up to about 50 us after VDD
+reaches 1.62 V, and the first counted Q rise comes about 1.6 periods
+after READY, so the first word and a settled period after it need about
+510 us at 1 MOhm; the 360 us run held no settled period after the word.
+The run is now 17 periods of the law (544 us at 1 MOhm).
