@@ -17,8 +17,9 @@ XMA1  n0   FB   sa   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd
 XMA2  n1   VREF sa   VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tracking input pair
-* tail copies about Is/13 from the mirror input on ID, so the crossover
-* follows the follower pole: fast at 1 MOhm, slow at 20 MOhm
+* tail copies Is/13 from the mirror input on ID, capped by the limit unit
+* below: at 5 uA it carries 27.8 nA (ss_cold), as much as the base tail, so
+* the copy speeds the loop only at the high-resistance end
 * limit, one PMOS unit: ID sits low while the mirror starts, and an
 * unlimited tail would pin n1 at VSS
 XMTL  tb   PB   VDD  VDD sky130_fd_pr__pfet_01v8     W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
