@@ -595,3 +595,39 @@ reaches 1.62 V, and the first counted Q rise comes about 1.6 periods
 after READY, so the first word and a settled period after it need about
 510 us at 1 MOhm; the 360 us run held no settled period after the word.
 The run is now 17 periods of the law (544 us at 1 MOhm).
+
+59. V-to-I anti-windup overpowered by the slew boost
+----------------------------------------------------
+The first anti-windup, a pair at L = 4 um with its ID side two thirds of
+its SENSE side and an eightfold output into n1, left the follower gate at
+VDD at 1.45 V DC (SENSE 0.4204 V, ss_cold, a copy of the low_supply bench
+with SENSE saved, core extracted): the rising slew boost, up to 100 nA,
+and the first stage pulled n1 down harder than the excess lifted it. The
+excess now also takes the boost's current from its diode, and its output
+is sixteenfold; the first word at 100 kOhm after a 1 ms ramp then read
+-0.78 %.
+
+60. V-to-I anti-windup pair with too little excess
+--------------------------------------------------
+An L = 1 um pair with the ID side at half width carried only about
+12.8 nA at zero follower headroom against its 12 nA sink, so the gate
+still wound to VDD on the ramp and SENSE overshot to 0.575 V (ss_cold,
+100 kOhm, 1 ms ramp). The two halves are now equal, which sets the
+threshold near 30 mV of drain headroom.
+
+61. Overshoot of SENSE as the follower leaves triode
+----------------------------------------------------
+With the W = 4 um follower, SENSE overshot 5.6 mV for about 40 us after
+the anti-windup let go (first word -0.78 %, ss_cold, 100 kOhm, 1 ms
+ramp), because the gate voltage that the follower needs falls steeply as
+it leaves triode and the loop is slow at 100 kOhm. At W = 32 um it runs
+near weak inversion: the overshoot fell to 1.8 mV (2.4 mV at W = 64 um)
+and the first word to -0.157 %.
+
+62. A frozen OTA drifts through a dip
+-------------------------------------
+Taking the first-stage tail currents away while the follower lacked
+headroom, in place of lifting n1, let the follower gate drift up 52 mV
+during a 200 us dip: SENSE overshot 7 % on the supply's return, and
+after the 1 ms ramp it sat 14 mV low near the release (ss_cold,
+100 kOhm). The design lifts n1 instead (entry 59).

@@ -161,7 +161,7 @@ set grid
 set key top right
 set xlabel "supply (V)"
 set ylabel "shift against the own supply (%)"
-set label 1 "@LABEL@" at screen 0.99, screen 0.01 right font "sans,7"
+set label 1 "@LABEL@" at screen 0.99, screen 0.01 right font "sans,7" noenhanced
 set arrow 1 from 1.5, graph 0 to 1.5, graph 1 nohead dt 2
 set multiplot layout 2,1
 }]
