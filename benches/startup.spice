@@ -31,11 +31,6 @@
 * linearity bench
 .param tick = {min(law / 500, 256n) * stepscale}
 .csparam tick = {tick}
-* Above 100 us of period (3 MOhm) the run after the ramp outlasts the ramp
-* many times over, so the tran line's own limit is the tick from the start
-* and the corners, which double the steps, are left out.
-.param tickstart = {law > 100u ? 1 : fine}
-.csparam tickstart = {tickstart}
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
@@ -46,13 +41,10 @@ RSENSOR SENSE  0      {rsense}
 CSENSOR SENSE  0      5p
 
 * step limit
-* Corners every tick from the time that VDD passes 1.45 V, below every
-* release of the supply-good hold; before that the hold keeps Q still and
-* the step grows to the coarse limit of the tran line. A Q edge before the
-* fine step fails the post. Above 3 MOhm the tick is the tran line's
-* limit throughout and the corners start after the run.
-VTICK   TICK   0      pwl(0 0 {tick} 1 {2 * tick} 0 r=0 td={tickstart})
-RTICK   TICK   0      1meg
+* The tick is the tran line's own limit from the start. A source that put
+* step corners at every tick cost twice the steps, since ngspice restarts
+* small after each corner. The hold keeps Q still below 1.45 V; a Q edge
+* before that time fails the post.
 
 * ---------------------------------------------------------------------------
 * DUT
@@ -97,10 +89,7 @@ foreach ramp 10e-6 100e-6 1e-3
       let tail = 150e-6
     end
     let tstop = reach + tail
-    let tmax = 1e-6 * stepscale
-    if tickstart > tstop
-      let tmax = tick
-    end
+    let tmax = tick
     tran $&tmax $&tstop 0 $&tmax uic
     wrdata startup_$&k v(q) v(xfix.vdd) v(xfix.ready)
     echo "ramp$&k = $ramp"

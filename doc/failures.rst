@@ -631,3 +631,23 @@ headroom, in place of lifting n1, let the follower gate drift up 52 mV
 during a 200 us dip: SENSE overshot 7 % on the supply's return, and
 after the 1 ms ramp it sat 14 mV low near the release (ss_cold,
 100 kOhm). The design lifts n1 instead (entry 59).
+
+63. First word at 100 kOhm after a fast ramp
+--------------------------------------------
+After the 10 us and 100 us ramps the first word at 100 kOhm reads 1.50
+and 1.03 % long at tt and 3.54 % at ff_hot (10 us), against 1 % (make
+startup_word on 3212f99, core extracted); at ss_cold, where READY rises
+57 us into the run, it reads 0.027 to 0.168 %. On a fast ramp READY
+rises near the end of the ramp (19 us at tt) while the V-to-I still
+settles: the periods after it run 3.73, 3.65, 3.60 ... us and reach the
+settled 3.5036 us only some 40 us later. SENSE alone (V-to-I, bias and
+mirror at 100 kOhm on a 10 us ramp, schematic) reads 0.426, 0.478 and
+0.493 V at 20, 30 and 40 us at tt, with the buffer before the
+anti-windup 0.381, 0.474 and 0.492 V, so the fault predates it. The
+anti-windup (entries 59 to 61) cured the slow ramp only. Two probes of
+the same bench did not move the settling: four limit units on the
+tracking tail (0.417, 0.479, 0.494 V) and a rising boost that acts at
+n Ut ln 4 in place of ln 8 (0.433, 0.482, 0.495 V). The settling is the
+loop's own, a crossover of 16 to 20 kHz at 100 kOhm (time constant 8 to
+10 us); a word within 1 % needs a crossover near 80 kHz at 100 kOhm, or
+a release held about 50 us past a good supply. Neither was tried.
