@@ -86,7 +86,12 @@ The counter's pins are listed in section 7.
 -----------------------------
 
 Every row of the specification is listed below with its figure at each
-corner from CI, with its view. The analog rows are whole-circuit runs
+corner from CI on commit 1938e4f, with its view. That run came before
+the comparators, the bias lines, the V-to-I buffer and the steer's sink
+switch were changed for a 1.50 V good supply (section 14). A whole CI run
+of this release did not finish within its work; the rows that were run
+again on this release, with their runs, are listed in the README
+(Results) and in section 14. The figures below are the earlier ones. The analog rows are whole-circuit runs
 with the core extracted unless the view says otherwise; the phase
 margins are AC runs of the schematic blocks, and leakage is taken at
 70 C at every corner with the schematic mirror, switches and integrator,
@@ -765,8 +770,11 @@ always releases, and above the supply from which that corner's 1 MOhm
 period lies within 0.2 % of its settled value. That good supply comes
 from the low-supply sweep (`make low_supply`, doc/low_supply.md: the
 whole circuit at 1 MOhm on DC supplies with the hold forced off, core
-extracted). It is set by comparator H, whose input pair at 1.1 V runs out
-of drain voltage below about 1.55 V.
+extracted). With the first comparators it lay at 1.56, 1.55 and 1.52 V at
+tt, ss_cold and ff_hot, set by comparator H, whose input pair at 1.1 V
+ran out of drain voltage below about 1.55 V. Section 14 brings it to
+1.50 V at every corner at 0 and 70 C; the detector's rows below still
+hold its release against the earlier values.
 
 The figures below come from the supply_good bench (the detector alone,
 loaded by the latch and the READY pin, 1 V/ms up and down, schematic)
@@ -779,7 +787,7 @@ commit ad9c972, the same detector, since CI runs only the samples there.
 =====================================  =======  =======  =======  ===========
 Figure                                 tt       ss_cold  ff_hot   Limit
 =====================================  =======  =======  =======  ===========
-Good supply from the sweep (V)         1.56     1.55     1.52
+Good supply, first comparators (V)     1.56     1.55     1.52
 Release, nominal (V)                   1.579    1.555    1.590    1.60 max
 Release, 40 samples, lowest (V)        1.572    1.548    1.583    good supply
 Release, 40 samples, highest (V)       1.592    1.568    1.602    1.60 max
@@ -863,21 +871,142 @@ release, and the periods after it match a power-up. The counter drops
 the window that the dip interrupted and publishes nothing while READY is
 low (counter bench, case brownout_mid_window, section 7).
 
-14. Records and open items
+14. Low supply and start-up across the range
+--------------------------------------------
+
+The window of the supply-good detector rests on the good supply: the
+lowest supply from which every 1 MOhm period up to the corner's own
+supply lies within 0.2 % of the period there, with the hold forced off.
+Three changes bring it to 1.50 V and hold the bottom of the range steady
+over the supply. The comparators' level shift is a pfet_01v8 diode, the
+loads' own type, so the first stage sits 0.36 to 0.44 V below VDD at any
+supply and the second-stage tails keep 0.35 V or more at 1.45 V. The
+bias copies are cascoded, so the tails no longer rise 6 % over the
+supply range. The steer's NMOS switch pair is lvt, so the sink node
+settles near VG at any supply, where a standard device left it at
+VDD - Vgs and moved the charge of each lower turn with the supply.
+
+14.1 Good supply
+~~~~~~~~~~~~~~~~
+
+The row good_supply runs the low_supply bench (the whole circuit at
+1 MOhm on DC supplies of 1.45, 1.50, 1.55, 1.60 V, then every 0.1 V up
+to the corner's own, hold forced off, core extracted) at each corner at
+0 C and at 70 C. `make low_supply` runs the same bench at 1 MOhm and at
+100 kOhm and records every period in doc/low_supply.md. The good supply
+at each point is listed below, from `make low_supply` on commit 8dcd16c
+(core extracted); the 1 MOhm column is the row's figure, and no row
+holds the 100 kOhm column.
+
+===============  ==========  ==============  ==============  ==========
+Corner           Temp (C)    1 MOhm (V)      100 kOhm (V)    Limit
+===============  ==========  ==============  ==============  ==========
+tt               0           1.50            1.60            1.50 max
+tt               70          1.45            1.55            1.50 max
+ss_cold          0           1.50            1.60            1.50 max
+ss_cold          70          1.45            1.50            1.50 max
+ff_hot           0           1.50            1.60            1.50 max
+ff_hot           70          1.45            1.50            1.50 max
+===============  ==========  ==============  ==============  ==========
+
+The figure is the lowest point of the sweep, so 1.50 V means that 1.45 V
+misses. At 1.50 V the 1 MOhm period lies within 0.13 % of its own-supply
+value at every point, and at 1.45 V it is up to 0.61 % long (ss_cold,
+0 C). At 100 kOhm and 0 C the period holds within 0.2 % only from
+1.60 V, and at 1.50 V it is 8 to 12 % long: the mirror input falls below
+SENSE and the follower leaves saturation. No row holds it, and it stands
+in signoff/pending as low_supply_100k, since a release near 1.50 V
+would let a 100 kOhm sensor run long until the supply passes 1.60 V.
+
+.. image:: plots/low_supply.png
+
+The plot (doc/plots/low_supply.png, drawn by scripts/plots.tcl from
+`make low_supply` on commit 3212f99, whose circuits are those of
+8dcd16c) gives the shift of each period against its own-supply value.
+
+14.2 Period against the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row supply_100k holds the 100 kOhm period over 1.62, 1.8 and 1.98 V
+at each corner at 0 C and 70 C, beside the locked row supply at 1 MOhm.
+Its figures, from `signoff sim` of the supply_100k bench on commit
+fae0f2d (core extracted), are listed below.
+
+===============  =================  =================  ==========
+Corner           0 C (%)            70 C (%)           Limit
+===============  =================  =================  ==========
+tt               0.142              0.075              0.5 max
+ss_cold          0.189              0.116              0.5 max
+ff_hot           @S100_ff_0@         @S100_ff_70@        0.5 max
+===============  =================  =================  ==========
+
+Before these changes the 100 kOhm period moved 0.72, 0.79 and 1.06 %
+at tt, ss_cold and ff_hot. The comparators and latch carried only 5 to
+6 ns of the 25 to 31 ns of shift at tt and ss_cold; most of it came from
+the sink switch (failure 55).
+
+14.3 Start-up across the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter's first published word after READY rises holds periods 2 to
+9. The start-up bench reads it against eight settled periods later in
+the same run, 17 periods of the law past the time that VDD reaches
+1.62 V. Below about 1.5 V at 100 kOhm the follower has no drain headroom,
+and the V-to-I used to wind its gate up to VDD and overshoot for some
+80 us after the ramp. An anti-windup pair now compares ID with SENSE and,
+below about 30 mV of headroom, lifts the OTA's first stage, so the
+follower gate waits at the edge of saturation; it draws about 47 nA. The
+follower is 32 um wide, so it leaves triode with little overshoot.
+
+The row startup_word reads the 1 MOhm run (CI): @WORD1M_TABLE@. The
+100 kOhm and 20 MOhm points take over 100 CPU minutes at the three
+corners, more than CI's time, and run as `make startup_word`, recorded
+in doc/startup_word.md (commit 8dcd16c, core extracted). Their first-word
+errors are listed below, in percent.
+
+=======================  =======  =======  =======  ==========
+Point                    tt       ss_cold  ff_hot   Limit
+=======================  =======  =======  =======  ==========
+100 kOhm, 10 us ramp     1.50     0.027    3.54     1 max
+100 kOhm, 100 us ramp    1.03     0.055    4.31     1 max
+100 kOhm, 1 ms ramp      0.0020   0.168    0.0138   1 max
+20 MOhm, each ramp       <0.0001  <0.0001  <0.0001  1 max
+=======================  =======  =======  =======  ==========
+
+After the 1 ms ramp the first word at 100 kOhm read -9.70 % at ss_cold
+before the anti-windup. After the fast ramps it misses at tt and ff_hot:
+READY rises near the end of the ramp while the V-to-I still settles with
+a time constant of 8 to 10 us, its loop's own at 100 kOhm, and the
+periods after the release run 6.5 % long and fall to the settled period
+over some 40 us (tt, 10 us ramp). The buffer before the anti-windup
+settles the same way, so this is not new. It stands in signoff/pending
+as startup_word_ends after three recorded attempts (failures 59 to 63);
+a crossover near 80 kHz at 100 kOhm, or a release held about 50 us past
+a good supply, would close it. A brown-out at 100 kOhm recovers alike:
+after a 20 us return from 1.2 V, SENSE reads 7 % low and takes some
+30 us to come within 0.3 % (V-to-I, bias and mirror alone, schematic,
+ss_cold).
+
+15. Records and open items
 --------------------------
 
 The design review findings DR-1 to DR-9, the cases 2-1 to 2-3 of the
 second reading, the findings RV-1 to RV-6 of the review of the first
-cut, RV-7 and RV-8 of the review of the signed-off design, and DR-13 and
-DR-14 of the review of revision 3, each with its test or run and latest
-result, are in doc/design_review.rst. Each design failure, with its cause
-and fix, is in doc/failures.rst. The recorded design runs are
-doc/block_figures.md (`make blocks`), doc/crossings.md (`make
-crossings`), doc/halfstep.md (`make halfstep`), doc/low_supply.md (`make
-low_supply`), doc/model_sweep.md (`make sweep`) and doc/model_fault.md
-(`make model_fault`), each with its generator. The block figures,
+cut, RV-7 and RV-8 of the review of the signed-off design, DR-13 and
+DR-14 of the review of revision 3, and RV-9 to RV-14 of the review of
+the power-up hold, each with its test or run and latest result, are in
+doc/design_review.rst. Each design failure, with its cause and fix, is
+in doc/failures.rst. The recorded design runs are doc/block_figures.md
+(`make blocks`), doc/crossings.md (`make crossings`), doc/halfstep.md
+(`make halfstep`), doc/low_supply.md (`make low_supply`),
+doc/startup_word.md (`make startup_word`), doc/model_sweep.md (`make
+sweep`) and doc/model_fault.md (`make model_fault`), each with its
+generator. The low-supply and start-up records were made on commit
+8dcd16c, with the circuits of this release. The block figures,
 crossings, half-step check, model sweep and model fault records were
-made before the power-up hold and were not run again.
+made before the power-up hold and were not run again; `make halfstep`
+was run on the mismatch deck alone (periods within 0.0003 % at tt), and
+its record was not rewritten.
 
 Every row of the specification is met. signoff/pending, which CI prints,
 holds the open items:
@@ -888,5 +1017,10 @@ holds the open items:
   (section 13);
 - the stretch row enob, estimated at 10.79 to 11.15 bits against 12
   (section 8), which gates nothing;
+- the first word at 100 kOhm after the 10 us and 100 us ramps, 1.50 and
+  1.03 % at tt and 3.54 and 4.31 % at ff_hot against 1 %, which runs
+  outside CI (startup_word_ends, section 14.3);
+- the 100 kOhm period below 1.60 V at 0 C, which no row holds
+  (low_supply_100k, section 14.1);
 - the second mirror ratio down to 10 kOhm (RANGE) and the drawn macro,
   not built yet.

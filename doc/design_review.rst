@@ -317,3 +317,86 @@ listed below.
        fault the bench reads 3 failures (first word 4544 counts, an
        interrupted window published as 20203, an overflow during a 70 ms
        hold)
+
+The review of the power-up hold as built found RV-9 to RV-14. RV-9 to
+RV-11 belong to the supply-good detector, which the next step redesigns;
+they stand open, with the detector's two release rows in
+signoff/pending. RV-12 to RV-14 are listed below. Their results come
+from `signoff sim` runs of each bench on commit fae0f2d and from the
+recorded runs "make low_supply" and "make startup_word" on commit
+8dcd16c, with the same circuits; a whole CI run on fae0f2d did not
+finish within this work (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - RV-9
+     - the detector's threshold tracks the devices, so a die at ff, 0 C,
+       1.62 V never releases
+     - serious
+     - not built yet: a threshold flat over process and temperature
+     - rows supply_good_* with 40 samples at 0 and 70 C, good_supply,
+       startup_floor (to come)
+     - open; good_supply, on which the window rests, is met (RV-12 row
+       below)
+   * - RV-10
+     - a falling supply is caught 10 us late
+     - serious
+     - not built yet: a fast path on a falling supply
+     - brownout rows over dips of 2 to 200 us (to come)
+     - open
+   * - RV-11
+     - thresholds read on a moving supply
+     - moderate
+     - not built yet: release and hold read at 0.05 V/ms or at two rates
+     - supply_good bench (to come)
+     - open
+   * - RV-12
+     - after a slow ramp the V-to-I winds up below the hold point, and
+       the first word at 100 kOhm is published several percent off
+     - serious
+     - anti-windup in the V-to-I: a pair compares ID with SENSE and,
+       below about 30 mV of follower headroom, lifts the OTA's first
+       stage so the follower gate stays at the edge of saturation;
+       follower widened to W = 32 um; comparators and sink switch
+       brought to 1.50 V (RV-14)
+     - row startup_word on the 1 MOhm start-up run; the 100 kOhm
+       and 20 MOhm points over the three ramps (make startup_word,
+       doc/startup_word.md); row good_supply, at 0 and 70 C (make
+       low_supply)
+     - after the 1 ms ramp the first word at 100 kOhm reads 0.0020,
+       0.168 and 0.0138 % at tt, ss_cold and ff_hot (-9.70 % at
+       ss_cold before), and 20 MOhm reads under 0.0001 %; after the 10 us
+       and 100 us ramps 100 kOhm is open: 1.50 and 1.03 % at tt, 3.54
+       and 4.31 % at ff_hot, where READY rises while the V-to-I still
+       settles (failure 63, pending startup_word_ends); at 1 MOhm
+       0.0125 % at tt and 0.0009 % at ss_cold (start-up bench, `signoff sim` on fae0f2d); good supply 1.50 V at every corner at 0 C and 1.45 V at 70 C (make low_supply)
+   * - RV-13
+     - CI over its 30-minute aim
+     - moderate
+     - the mismatch deck's Cf run on its own supply with the main
+       supply at 0 V (its operating point converges at once) and runs
+       of 1.8 periods; the brown-out step grows while the hold keeps Q
+       still; the start-up step limit set by the tran line in place of
+       step corners; the low-supply sweep reads row good_supply; the
+       start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes,
+       run as make startup_word
+     - CI wall time; the half-step check of the mismatch deck at tt
+     - @CITIME@; the mismatch periods move at most 0.0003 % when the
+       step is halved (tt)
+   * - RV-14
+     - the 100 kOhm period moves up to 1.06 % over 1.62 to 1.98 V
+     - moderate
+     - comparator level shift in pfet_01v8, so the first stage sits
+       0.36 to 0.44 V below VDD at any supply; cascoded bias lines, which
+       rose 6 % over the supply; the steer's NMOS switch pair in lvt,
+       which carried most of the shift (failures 53 to 55)
+     - row supply_100k, every corner at 0 and 70 C (`signoff sim`)
+     - @SUPPLY100K@

@@ -586,7 +586,10 @@ The repeating source that puts a step corner at every tick added two
 steps a tick over the 11 ms of a 20 MOhm start-up run. Above 3 MOhm the
 tran step limit is now the tick itself, and no corners are added: 15.1
 against 5.6 CPU minutes a ramp with the same periods (561.61 us at
-ff_hot, 10 us ramp).
+ff_hot, 10 us ramp). The same holds at 1 MOhm, where the tick is now the
+step limit from the start as well: the three ramps took 586 against 886
+CPU seconds at tt, with every figure equal to four digits (start-up
+bench, commits fae0f2d and 8dcd16c side by side).
 
 58. Start-up run too short for the first word
 ---------------------------------------------
@@ -635,8 +638,8 @@ after the 1 ms ramp it sat 14 mV low near the release (ss_cold,
 63. First word at 100 kOhm after a fast ramp
 --------------------------------------------
 After the 10 us and 100 us ramps the first word at 100 kOhm reads 1.50
-and 1.03 % long at tt and 3.54 % at ff_hot (10 us), against 1 % (make
-startup_word on 3212f99, core extracted); at ss_cold, where READY rises
+and 1.03 % long at tt and 3.54 and 4.31 % at ff_hot, against 1 % (make
+startup_word on 8dcd16c, core extracted); at ss_cold, where READY rises
 57 us into the run, it reads 0.027 to 0.168 %. On a fast ramp READY
 rises near the end of the ramp (19 us at tt) while the V-to-I still
 settles: the periods after it run 3.73, 3.65, 3.60 ... us and reach the

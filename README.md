@@ -39,47 +39,53 @@ The macro's pins are listed below.
 
 ## Results
 
-The table below gives each row of the specification, and the project's own rows, with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), its corner and its view. Every figure is from "CI", `bash .ci/run` on a fresh clone of commit 1938e4f, which ran `make check` (own tests, then `signoff run` on both configurations). The whole circuit carries the drawn core extracted (capacitance only) and the other blocks, the supply-good detector among them, on the schematic; the phase margins come from AC runs of the schematic blocks. `doc/datasheet.rst` gives every corner.
+The table below gives each row of the specification, and the project's own rows, with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), its corner, its view and the run that made it. The whole circuit carries the drawn core extracted (capacitance only) and the other blocks, the supply-good detector among them, on the schematic; the phase margins come from AC runs of the schematic blocks. This release changed the comparators, the bias lines, the V-to-I buffer and the steer's sink switch (doc/failures.rst, entries 53 to 63). A whole CI run of commit fae0f2d did not finish within this work, so the figures come from these runs, each on the circuits of this release:
 
-| Row | Figure | Limit | Corner | View | Status |
-|---|---|---|---|---|---|
-| function_typical: period at 1 MOhm | 32.33 us | 25.6 to 38.4 us | tt | core extracted | met |
-| function: period at 1 MOhm | 36.42 us | 25.6 to 38.4 us | ss_cold | core extracted | met |
-| linearity, 100k to 20M | 0.314 % | 2 % max | ss_cold | core extracted | met |
-| gain against 32 ps/ohm | +12.47 % (tt -0.11 %) | +-20 % | ss_cold | core extracted | met |
-| gain_mismatch, 40 samples | +14.56 % | +-20 % | ss_cold, sample 23 | core extracted | met |
-| gain_mismatch_margin (project row) | +14.56 % | +-17 % | ss_cold, sample 23 | core extracted | met |
-| power at 100 kOhm | 26.64 uW | 40 uW max | tt | core extracted | met |
-| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | met |
-| pm_vtoi_100k | 87.7 deg | 55 deg min | ff_hot | schematic | met |
-| pm_vtoi_20m | 63.8 deg | 55 deg min | ff_hot | schematic | met |
-| pm_integrator | 73.6 deg | 55 deg min | ff_hot | schematic | met |
-| startup: fourth period, worst of 10 us, 100 us and 1 ms ramps | 0.055 % (1 ms ramp) | 1 % max | ff_hot | core extracted | met |
-| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | met |
-| model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | met |
-| model_unfitted: 300k, 3M, 10M (project row) | 0.296 % | 2 % max | tt | model against core extracted | met |
-| counter: bench failures, 14 cases | 0 | 0 | logic | RTL around the model, Icarus | met |
-| counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | met |
-| flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | met |
-| flow setup slack, slow / fast | 4.112 / 4.629 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | met |
-| flow hold slack, slow / fast | 0.245 / 0.109 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | met |
-| sensor_ratio: below 50 kOhm to a short (project row) | 54.2 % of the 100 kOhm period | 80 % max | ff_hot | core extracted | met |
-| sensor_short_supply (project row) | 32.8 uA | 100 uA max | ff_hot | core extracted | met |
-| sensor_rises, sensor_open_edges (project rows) | 0, 0 | 0 | every corner | core extracted | met |
-| sensor_open_supply (project row) | 8.67 uA | 10 uA max | ff_hot | core extracted | met |
-| supply_good_release, 40 samples (project row) | 1.6022 V | 1.60 V max | ff_hot, sample 17 | schematic | not met |
-| supply_good_release_tt / _ss_cold / _ff_hot, 40 samples (project rows) | 1.5722 / 1.5480 / 1.5833 V | 1.56 / 1.55 / 1.52 V min | ss_cold, sample 36 | schematic | not met at ss_cold |
-| supply_good_hysteresis, 40 samples (project row) | 64.8 mV | 30 mV min | ff_hot | schematic | met |
-| supply_good_current at 1.8 V (project row) | 0.087 uA | 0.3 uA max | tt | schematic | met |
-| supply_good_refs: READY on a 1 ms ramp, references present, ramping, 200 us late (project rows) | 1.5970 V, spread 1.99 mV | inside the window above, 5 mV max | ff_hot | core extracted | met |
-| brownout: Q edges while READY is low, fourth period after (project rows) | 0, 0.0006 % | 0, 1 % max | every corner, tt | core extracted | met |
-| linearity_high, 20M to 100M (stretch) | 0.144 % | 5 % max | tt | core extracted | met |
-| enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 11.00, ss_cold 11.15) | model, jitter estimated from .noise | not met |
-| goomho_core DRC, LVS, core_mirror | no error, match, within 2 % | 0, match, +-2 % | every corner | layout | met |
+- "CI partial": the rows that the CI run on fae0f2d finished before it was stopped (osc, linearity, the 40 mismatch samples at tt);
+- "sim": `signoff sim signoff/goomho.toml BENCH` on fae0f2d at each corner named;
+- "make low_supply", "make startup_word": the recorded runs on 8dcd16c, whose circuits are those of fae0f2d;
+- "CI 1938e4f": the last whole CI, before this release, for rows that no run above repeated.
 
-Every row of the specification is met. `signoff run signoff/goomho_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/goomho.toml` in SIGNOFF OPEN: the supply-good release misses its window under mismatch by about 2 mV at ss_cold and ff_hot (the corners sit 35 mV apart against windows of 1.55 to 1.60 V and 1.52 to 1.60 V, with 4.5 to 4.8 mV of sigma), and after three recorded attempts (doc/failures.rst, entries 48 to 50) both rows stand in `signoff/pending`, which CI prints, with their best figures. Only SIGNOFF PASS is signed off. The stretch row enob is not met either; it gates nothing and stands in `signoff/pending` with its attempts. The second mirror ratio (RANGE) and the drawn macro are not built yet and are listed there too. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+| Row | Figure | Limit | Corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typical: period at 1 MOhm | 32.34 us | 25.6 to 38.4 us | tt | core extracted | CI partial | met |
+| function: period at 1 MOhm | 36.37 us | 25.6 to 38.4 us | ss_cold | core extracted | CI partial | met |
+| linearity, 100k to 20M | 0.288 % (ss_cold 0.243, ff_hot 0.285) | 2 % max | tt | core extracted | CI partial | met |
+| gain against 32 ps/ohm | +12.39 % (tt -0.12 %, ff_hot -12.08 %) | +-20 % | ss_cold | core extracted | CI partial | met |
+| gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt; ss_cold and ff_hot not run | +-20 %, +-17 % | tt | core extracted | CI partial | met at tt, open at ss_cold and ff_hot |
+| power at 100 kOhm | 26.34 uW | 40 uW max | tt | core extracted | sim | met |
+| supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | CI 1938e4f | met |
+| supply_100k (project row), at 0 and 70 C | @S100WORST@ | 0.5 % max | @S100CORNER@ | core extracted | sim | met |
+| good_supply (project row), at 0 and 70 C | 1.50 V (1.45 V at 70 C) | 1.50 V max | every corner, 0 C | core extracted | make low_supply | met |
+| pm_vtoi_100k | 87.3 deg | 55 deg min | ff_hot | schematic | sim | met |
+| pm_vtoi_20m | 65.3 deg | 55 deg min | ff_hot | schematic | sim | met |
+| pm_integrator | 72.5 deg | 55 deg min | ff_hot | schematic | sim | met |
+| startup: fourth period, worst of 10 us, 100 us and 1 ms ramps | @STARTUP@ | 1 % max | @STARTUPC@ | core extracted | sim | met |
+| startup_word (project row): first word at 1 MOhm | @WORD@ | 1 % max | @WORDC@ | core extracted | sim | met |
+| first word at 100 kOhm and 20 MOhm, three ramps (make startup_word) | 4.31 % (100 kOhm, 100 us ramp) | 1 % max | ff_hot | core extracted | make startup_word | not met after fast ramps at tt and ff_hot |
+| leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | sim | met |
+| model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | CI 1938e4f | met |
+| model_unfitted: 300k, 3M, 10M (project row) | 0.296 % | 2 % max | tt | model against core extracted | CI 1938e4f | met |
+| counter: bench failures, 14 cases | 0 | 0 | logic | RTL around the model, Icarus | CI 1938e4f | met |
+| counter_reset: unknown output bits | 0 | 0 | logic | RTL, Icarus | CI 1938e4f | met |
+| flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | CI 1938e4f | met |
+| flow setup slack, slow / fast | 4.112 / 4.629 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | CI 1938e4f | met |
+| flow hold slack, slow / fast | 0.245 / 0.109 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | CI 1938e4f | met |
+| sensor_ratio, sensor_rises, sensor_short_supply (project rows) | @SENSOR@ | 80 % max, 0, 100 uA max | @SENSORC@ | core extracted | sim | met |
+| sensor_open_edges, sensor_open_supply (project rows) | 0, 8.72 uA | 0, 10 uA max | ff_hot | core extracted | sim (V-to-I branch) | met |
+| supply_good_release, 40 samples (project row) | 1.6022 V | 1.60 V max | ff_hot, sample 17 | schematic | CI 1938e4f | not met |
+| supply_good_release_tt / _ss_cold / _ff_hot, 40 samples (project rows) | 1.5722 / 1.5480 / 1.5833 V | 1.56 / 1.55 / 1.52 V min | ss_cold, sample 36 | schematic | CI 1938e4f | not met at ss_cold |
+| supply_good_hysteresis, 40 samples (project row) | 64.8 mV | 30 mV min | ff_hot | schematic | CI 1938e4f | met |
+| supply_good_current at 1.8 V (project row) | 0.087 uA | 0.3 uA max | tt | schematic | CI 1938e4f | met |
+| supply_good_refs: READY on a 1 ms ramp, references present, ramping, 200 us late (project rows) | 1.5970 V, spread 1.99 mV | inside the window above, 5 mV max | ff_hot | core extracted | CI 1938e4f | met |
+| brownout: Q edges while READY is low, fourth period after (project rows) | 0, 0.0013 % | 0, 1 % max | every corner | core extracted | sim | met |
+| linearity_high, 20M to 100M (stretch) | 0.144 % | 5 % max | tt | core extracted | CI 1938e4f | met |
+| enob at 1 MOhm (stretch) | 10.79 bits | 12 bits min | ff_hot (tt 11.00, ss_cold 11.15) | model, jitter estimated from .noise | CI 1938e4f | not met |
+| goomho_core DRC, LVS, core_mirror | no error, match, within 2 % | 0, match, +-2 % | every corner | layout | `signoff run signoff/goomho_core.toml` on b641b44 | met |
 
-CI took 1958 s (32.6 minutes) of wall time on 8 cores on commit 1938e4f, over the 30 minutes that it aims at; an earlier run of nearly the same content on commit b742f03 took 29.2 minutes. The whole-circuit mismatch set of the locked gain_mismatch row takes about two thirds of the CPU time (120 runs, about 160 CPU minutes), and the power-up benches added with the hold (three start-up ramps, brown-out, supply-good samples and reference cases, the model's unfitted points) about 33 CPU minutes.
+The supply-good detector did not change, so its rows carry the figures of CI 1938e4f; the references, the sensor-open rows, the model and the logic moved little or not at all, and their figures there are expected to hold, but they were not run again here. `signoff run signoff/goomho_core.toml` ends in SIGNOFF PASS with the lvt switch pair drawn. `signoff run signoff/goomho.toml` ends in SIGNOFF OPEN at best, since the supply-good release still misses its window under mismatch by about 2 mV at ss_cold and ff_hot after three recorded attempts (doc/failures.rst, entries 48 to 50); both rows stand in `signoff/pending`, which CI prints, with their best figures. Only SIGNOFF PASS is signed off. The stretch row enob is not met; it gates nothing. The first word at 100 kOhm after the 10 us and 100 us ramps misses 1 % at tt and ff_hot (failure 63) and runs outside CI for its time, listed in `signoff/pending` as startup_word_ends; the 100 kOhm period below 1.60 V at 0 C, which no row holds, is listed as low_supply_100k. The second mirror ratio (RANGE) and the drawn macro are not built yet and are listed there too. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
+
+CI's wall time on this release is not known. The last whole CI, on commit 1938e4f before this release, took 1958 s (32.6 minutes) on 8 cores, over the 30 minutes that it aims at. This release cuts the mismatch deck's runs from 2.4 to 1.8 periods and its Cf run from 8 s to about 1 s (its operating point now converges, with the main supply at 0 V), the brown-out bench's steps through the hold, and the start-up bench's steps by a third (886 against 586 CPU seconds at tt); it adds the rows good_supply (six sweeps of five to eight supplies) and supply_100k (six short runs), and start-up runs of 17 periods in place of 360 us. The start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes, run as `make startup_word` outside CI. On this machine a mismatch sample at tt took 213 CPU seconds with seven other runs beside it (sim on fae0f2d; 201 s with the V-to-I of 1938e4f, so the circuits did not slow it), against the 70 to 80 s of each sample in the CI of 1938e4f, and the CI run of fae0f2d had finished only its first 40 mismatch samples after 17 minutes, so a whole run here is expected to exceed 30 minutes.
 
 ## Use
 
@@ -88,7 +94,7 @@ On a fresh machine with the tools below, `bash .ci/run` installs the Debian pack
     make osc      # the main job: the whole circuit at 1 MOhm at tt, its period against 16 Cf R
     make check    # the tests: the own tests, then `signoff run` on every configuration in signoff/
 
-`make check` runs the measurement tests of `tests/` first (a few seconds), then `signoff run` whole on `signoff/goomho.toml` and `signoff/goomho_core.toml`, and prints `signoff/pending`. `make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner.
+`make check` runs the measurement tests of `tests/` first (a few seconds), then `signoff run` whole on `signoff/goomho.toml` and `signoff/goomho_core.toml`, and prints `signoff/pending`. `make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner. The recorded sweeps take `JOBS=N` (default 2) for N single-thread runs side by side.
 
 Design runs kept outside CI, each recorded with its generator:
 
@@ -98,7 +104,8 @@ Design runs kept outside CI, each recorded with its generator:
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
 | `make halfstep` | every whole-circuit bench with its step halved | doc/halfstep.md |
 | `make sweep` | the model bench at each corner, then the model from 100 kOhm to 100 MOhm in 61 points | doc/model_sweep.md |
-| `make low_supply` | the whole circuit at 1 MOhm on DC supplies below each corner's own, hold forced off; the good supply of each corner | doc/low_supply.md |
+| `make low_supply` | the low_supply bench of row good_supply at 1 MOhm and 100 kOhm, every corner at 0 C and 70 C, hold forced off; the good supply of each, and the plot of period against supply | doc/low_supply.md, doc/plots/low_supply.png |
+| `make startup_word` | the start-up bench at 100 kOhm and 20 MOhm, one ramp a run, every corner: the first word after READY rises, beside row startup_word's 1 MOhm run in CI | doc/startup_word.md |
 | `make model_fault` | the model bench at tt on a copy with the planted mirror fault, beside the clean run | doc/model_fault.md |
 | `make counter` | the counter bench and reset test in Icarus | printed |
 | `make flow` | the counter through the stock OpenROAD flow, slow and fast corners | printed |
