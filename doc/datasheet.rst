@@ -937,9 +937,13 @@ Corner           0 C (%)            70 C (%)           Limit
 ===============  =================  =================  ==========
 tt               0.142              0.075              0.5 max
 ss_cold          0.189              0.116              0.5 max
-ff_hot           @S100_ff_0@         @S100_ff_70@        0.5 max
+ff_hot           held at 1.62 V     0.042              0.5 max
 ===============  =================  =================  ==========
 
+At ff and 0 C the supply-good detector still holds the latch at 1.62 V
+(RV-9, its threshold lies near 1.66 V there), so no period is read and
+the row stands in signoff/pending until the detector is redesigned. At
+1.8 and 1.98 V that point reads 3.0785 and 3.0778 us (make low_supply).
 Before these changes the 100 kOhm period moved 0.72, 0.79 and 1.06 %
 at tt, ss_cold and ff_hot. The comparators and latch carried only 5 to
 6 ns of the 25 to 31 ns of shift at tt and ss_cold; most of it came from
@@ -958,7 +962,10 @@ below about 30 mV of headroom, lifts the OTA's first stage, so the
 follower gate waits at the edge of saturation; it draws about 47 nA. The
 follower is 32 um wide, so it leaves triode with little overshoot.
 
-The row startup_word reads the 1 MOhm run (CI): @WORD1M_TABLE@. The
+The row startup_word reads the 1 MOhm run: 0.0125, 0.0009 and 0.066 %
+at tt, ss_cold and ff_hot (`signoff sim` of the start-up bench on commit
+fae0f2d), beside the locked row's fourth period at 0.0049, 0.0015 and
+0.0285 %. The
 100 kOhm and 20 MOhm points take over 100 CPU minutes at the three
 corners, more than CI's time, and run as `make startup_word`, recorded
 in doc/startup_word.md (commit 8dcd16c, core extracted). Their first-word

@@ -377,7 +377,7 @@ finish within this work (README, Results).
        and 100 us ramps 100 kOhm is open: 1.50 and 1.03 % at tt, 3.54
        and 4.31 % at ff_hot, where READY rises while the V-to-I still
        settles (failure 63, pending startup_word_ends); at 1 MOhm
-       0.0125 % at tt and 0.0009 % at ss_cold (start-up bench, `signoff sim` on fae0f2d); good supply 1.50 V at every corner at 0 C and 1.45 V at 70 C (make low_supply)
+       0.0125, 0.0009 and 0.066 % at tt, ss_cold and ff_hot (start-up bench, `signoff sim` on fae0f2d); good supply 1.50 V at every corner at 0 C and 1.45 V at 70 C (make low_supply)
    * - RV-13
      - CI over its 30-minute aim
      - moderate
@@ -389,7 +389,9 @@ finish within this work (README, Results).
        start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes,
        run as make startup_word
      - CI wall time; the half-step check of the mismatch deck at tt
-     - @CITIME@; the mismatch periods move at most 0.0003 % when the
+     - not shown: the CI run of fae0f2d had finished its first 40
+       mismatch samples after 17 minutes and was stopped unfinished, so
+       the aim stays open; the mismatch periods move at most 0.0003 % when the
        step is halved (tt)
    * - RV-14
      - the 100 kOhm period moves up to 1.06 % over 1.62 to 1.98 V
@@ -399,4 +401,7 @@ finish within this work (README, Results).
        rose 6 % over the supply; the steer's NMOS switch pair in lvt,
        which carried most of the shift (failures 53 to 55)
      - row supply_100k, every corner at 0 and 70 C (`signoff sim`)
-     - @SUPPLY100K@
+     - 0.142 / 0.075 % at tt, 0.189 / 0.116 % at ss_cold and 0.042 % at
+       ff_hot, 70 C, at 0 / 70 C (0.72 to 1.06 % before); at ff_hot, 0 C the
+       detector holds at 1.62 V (RV-9) and no period is read, so the row is
+       pending

@@ -55,13 +55,13 @@ The table below gives each row of the specification, and the project's own rows,
 | gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt; ss_cold and ff_hot not run | +-20 %, +-17 % | tt | core extracted | CI partial | met at tt, open at ss_cold and ff_hot |
 | power at 100 kOhm | 26.34 uW | 40 uW max | tt | core extracted | sim | met |
 | supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | CI 1938e4f | met |
-| supply_100k (project row), at 0 and 70 C | @S100WORST@ | 0.5 % max | @S100CORNER@ | core extracted | sim | met |
+| supply_100k (project row), at 0 and 70 C | 0.189 %; no period at ff_hot, 0 C, 1.62 V, where the detector holds (RV-9) | 0.5 % max | ss_cold, 0 C | core extracted | sim | not met at ff_hot, 0 C |
 | good_supply (project row), at 0 and 70 C | 1.50 V (1.45 V at 70 C) | 1.50 V max | every corner, 0 C | core extracted | make low_supply | met |
 | pm_vtoi_100k | 87.3 deg | 55 deg min | ff_hot | schematic | sim | met |
 | pm_vtoi_20m | 65.3 deg | 55 deg min | ff_hot | schematic | sim | met |
 | pm_integrator | 72.5 deg | 55 deg min | ff_hot | schematic | sim | met |
-| startup: fourth period, worst of 10 us, 100 us and 1 ms ramps | @STARTUP@ | 1 % max | @STARTUPC@ | core extracted | sim | met |
-| startup_word (project row): first word at 1 MOhm | @WORD@ | 1 % max | @WORDC@ | core extracted | sim | met |
+| startup: fourth period, worst of 10 us, 100 us and 1 ms ramps | 0.0285 % (1 ms ramp; tt 0.0049, ss_cold 0.0015) | 1 % max | ff_hot | core extracted | sim | met |
+| startup_word (project row): first word at 1 MOhm | 0.066 % (100 us ramp; tt 0.0125, ss_cold 0.0009) | 1 % max | ff_hot | core extracted | sim | met |
 | first word at 100 kOhm and 20 MOhm, three ramps (make startup_word) | 4.31 % (100 kOhm, 100 us ramp) | 1 % max | ff_hot | core extracted | make startup_word | not met after fast ramps at tt and ff_hot |
 | leakage into VG at 70 C | 2.12 pA | 25 pA max | ff_hot | schematic blocks | sim | met |
 | model: agreement with the transistors at 1 MOhm | 0.097 % | 2 % max | ff_hot | model against core extracted | CI 1938e4f | met |
@@ -71,7 +71,7 @@ The table below gives each row of the specification, and the project's own rows,
 | flow_violations | 0 | 0 | slow and fast | routed counter, sky130hd | CI 1938e4f | met |
 | flow setup slack, slow / fast | 4.112 / 4.629 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | CI 1938e4f | met |
 | flow hold slack, slow / fast | 0.245 / 0.109 ns | 0 min | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | routed counter | CI 1938e4f | met |
-| sensor_ratio, sensor_rises, sensor_short_supply (project rows) | @SENSOR@ | 80 % max, 0, 100 uA max | @SENSORC@ | core extracted | sim | met |
+| sensor_ratio, sensor_rises, sensor_short_supply (project rows) | 54.04 %, 0, 25.1 uA at ss_cold (sim on fae0f2d); 54.19 %, 0, 33.05 uA at ff_hot (sim on the V-to-I change alone, before the bias and switch changes) | 80 % max, 0, 100 uA max | ss_cold, ff_hot | core extracted | sim | met |
 | sensor_open_edges, sensor_open_supply (project rows) | 0, 8.72 uA | 0, 10 uA max | ff_hot | core extracted | sim (V-to-I branch) | met |
 | supply_good_release, 40 samples (project row) | 1.6022 V | 1.60 V max | ff_hot, sample 17 | schematic | CI 1938e4f | not met |
 | supply_good_release_tt / _ss_cold / _ff_hot, 40 samples (project rows) | 1.5722 / 1.5480 / 1.5833 V | 1.56 / 1.55 / 1.52 V min | ss_cold, sample 36 | schematic | CI 1938e4f | not met at ss_cold |
