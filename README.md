@@ -52,7 +52,7 @@ The table below gives each row of the specification, and the project's own rows,
 | function: period at 1 MOhm | 36.37 us | 25.6 to 38.4 us | ss_cold | core extracted | CI partial | met |
 | linearity, 100k to 20M | 0.288 % (ss_cold 0.243, ff_hot 0.285) | 2 % max | tt | core extracted | CI partial | met |
 | gain against 32 ps/ohm | +12.39 % (tt -0.12 %, ff_hot -12.08 %) | +-20 % | ss_cold | core extracted | CI partial | met |
-| gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt; ss_cold and ff_hot not run | +-20 %, +-17 % | tt | core extracted | CI partial | met at tt, open at ss_cold and ff_hot |
+| gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt (CI partial); samples 1 to 8 at ss_cold +11.24 to +14.33 % (sim); ff_hot not run | +-20 %, +-17 % | tt, ss_cold | core extracted | CI partial, sim | met where run; 32 ss_cold and 40 ff_hot samples not run |
 | power at 100 kOhm | 26.34 uW | 40 uW max | tt | core extracted | sim | met |
 | supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | CI 1938e4f | met |
 | supply_100k (project row), at 0 and 70 C | 0.189 %; no period at ff_hot, 0 C, 1.62 V, where the detector holds (RV-9) | 0.5 % max | ss_cold, 0 C | core extracted | sim | not met at ff_hot, 0 C |
