@@ -128,29 +128,29 @@ proc post_linearity_high {} {
     post_linearity linh
 }
 
-proc post_supply {} {
+# The period at 1.62, 1.8 and 1.98 V from the runs PREFIX_162 ... and its
+# spread against the 1.8 V period.
+proc supply_spread {prefix} {
     global q_level
     set periods {}
     foreach tag {162 180 198} {
-        set period [measure::last_period [measure::read_table [run_file supply_$tag]] $q_level]
+        set period [measure::last_period [measure::read_table [run_file ${prefix}_$tag]] $q_level]
         say period_${tag}_us [expr {$period * 1e6}]
         lappend periods $period
     }
-    say period_shift_pct [measure::spread_pct $periods [lindex $periods 1]]
+    return [measure::spread_pct $periods [lindex $periods 1]]
 }
 
-# The 100 kOhm period at the three supplies and its spread against 1.8 V.
+proc post_supply {} {
+    say period_shift_pct [supply_spread supply]
+}
+
+# The same at 100 kOhm, with the resistance that the deck ran.
 proc post_supply_100k {} {
-    global q_level
     set figures [log_figures]
-    set periods {}
-    foreach tag {162 180 198} {
-        set period [measure::last_period [measure::read_table [run_file supply_100k_$tag]] $q_level]
-        say period_${tag}_us [expr {$period * 1e6}]
-        lappend periods $period
-    }
+    set shift [supply_spread supply_100k]
     say rsense_ohm [measure::figure $figures rsense_ohm]
-    say period_shift_pct [measure::spread_pct $periods [lindex $periods 1]]
+    say period_shift_pct $shift
 }
 
 # Per ramp: the fourth period from the first Q edge against the last, and
