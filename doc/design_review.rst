@@ -389,10 +389,10 @@ finish within this work (README, Results).
        start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes,
        run as make startup_word
      - CI wall time; the half-step check of the mismatch deck at tt
-     - not shown: the CI run of fae0f2d had finished its first 40
-       mismatch samples after 17 minutes and was stopped unfinished, so
-       the aim stays open; the mismatch periods move at most 0.0003 % when the
-       step is halved (tt)
+     - not met: CI on 444dfa6 ran 3946 s (66 minutes) on 8 cores and
+       failed one mismatch sample (failure 64); the aim stays open; the
+       mismatch periods move at most 0.0003 % when the step is halved
+       (tt)
    * - RV-14
      - the 100 kOhm period moves up to 1.06 % over 1.62 to 1.98 V
      - moderate

@@ -654,3 +654,19 @@ n Ut ln 4 in place of ln 8 (0.433, 0.482, 0.495 V). The settling is the
 loop's own, a crossover of 16 to 20 kHz at 100 kOhm (time constant 8 to
 10 us); a word within 1 % needs a crossover near 80 kHz at 100 kOhm, or
 a release held about 50 us past a good supply. Neither was tried.
+
+64. A start kick read as a period under mismatch
+------------------------------------------------
+CI on 444dfa6 failed row gain_mismatch_margin: ss_cold sample 23 read
+-17.23 % against 17 %. The mismatch deck starts VINT and VG at the
+common mode; on that sample the integrator's first step kicked VINT to
+0.589 V, below VL, within 56 ns, so the latch set Q at once. The post
+took that rise as the start of a period. Runs of 2.4 laws had left a
+whole period after it; at 1.8 laws (entry of the shorter runs, CI time)
+the last rise-to-rise interval ran from the kick, 528.8 us in place of
+709.9 us at 20 MOhm, and the block figures read VL as 0.590 V and the
+sink ramp twice as fast. The circuit was right: its ramps and turns in
+that run are those of the other samples. Fix: the post reads each run's
+last whole period between like edges (rise to rise or fall to fall),
+with edges before a tenth of the law left out; sample 23 reads 11.13 %
+(sample 1 unchanged at 13.68 %), tests/measure.test, whole-*.

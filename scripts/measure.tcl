@@ -180,6 +180,24 @@ proc measure::last_period {rows level {start 0.0} {column 1}} {
     return [lindex [periods $rows $level $start $column] end]
 }
 
+# The last whole period that ends in the record, between two like edges
+# (rise to rise or fall to fall), glitches taken out and edges before start
+# left out, as {time0 time1}. A run whose Q starts on the other phase, or
+# whose start sets Q at once, still gives a whole period from its falls.
+proc measure::last_whole_period {rows level {start 0.0} {column 1}} {
+    variable min_pulse_s
+    set edges [clean_edges $rows $level $min_pulse_s $start $column]
+    if {[llength $edges] < 3} {
+        error "measure: fewer than three edges after $start s, no whole period"
+    }
+    set time1 [lindex $edges end 0]
+    set time0 [lindex $edges end-2 0]
+    if {[lindex $edges end 1] ne [lindex $edges end-2 1]} {
+        error "measure: edges do not alternate, no whole period"
+    }
+    return [list $time0 $time1]
+}
+
 # Time average of a column between two times, by the trapezoid rule.
 proc measure::mean_between {rows time0 time1 {column 1}} {
     if {$time1 <= $time0} {
@@ -896,6 +914,124 @@ proc measure::brownout_run {rows level settle} {
         release_supply_v [value_at $rows $rise 3] held_edges $held \
         hold_s [expr {$rise - $fall}] fourth_s $fourth settled_s $settled \
         error_pct [error_pct $fourth $settled]]
+}
+
+# Figures of a run through several supply dips: Q in column 1, the supply
+# in 3 and READY in 5; starts lists the time each dip begins. The settled
+# period is the last whole period before the first dip. For each dip, the
+# hold starts where the supply falls through hold and ends where READY
+# rises again after its fall (or, where READY never falls before the next
+# dip, where the supply rises back through hold); every crossing of Q in it
+# counts, glitches too, up to settle before that end, since Q moves with the
+# hold signal a little ahead of the READY pin. READY's delay is its fall
+# less the hold's start. Every whole period whose two rises lie in one
+# interval of READY high (opened settle early), from the settled period
+# on, is held against the settled one.
+proc measure::dips_run {rows level hold starts settle} {
+    variable min_pulse_s
+    if {[llength $starts] == 0} {
+        error "measure: no dip to read"
+    }
+    set first [lindex $starts 0]
+    set before {}
+    foreach time [clean_rises $rows $level] {
+        if {$time < $first} {
+            lappend before $time
+        }
+    }
+    if {[llength $before] < 2} {
+        error "measure: fewer than two Q rises before the first dip"
+    }
+    set settled_start [lindex $before end-1]
+    set settled [expr {[lindex $before end] - $settled_start}]
+
+    set held_edges 0
+    set worst_delay {}
+    set missed 0
+    set bounds [concat $starts Inf]
+    set last_end {}
+    for {set k 0} {$k < [llength $starts]} {incr k} {
+        set start [lindex $bounds $k]
+        set next [lindex $bounds $k+1]
+        set down [lindex [crossings $rows $hold fall $start 3] 0]
+        if {$down eq "" || $down >= $next} {
+            error "measure: the supply never falls through $hold in dip [expr {$k + 1}]"
+        }
+        set up [lindex [crossings $rows $hold rise $down 3] 0]
+        if {$up eq "" || $up >= $next} {
+            error "measure: the supply never returns through $hold after dip [expr {$k + 1}]"
+        }
+        set fall [lindex [crossings $rows $level fall $start 5] 0]
+        if {$fall ne "" && $fall < $up} {
+            set rise [lindex [crossings $rows $level rise $fall 5] 0]
+            if {$rise eq "" || $rise >= $next} {
+                error "measure: READY never rises after dip [expr {$k + 1}]"
+            }
+            set end $rise
+            set delay [expr {$fall - $down}]
+            if {$worst_delay eq "" || $delay > $worst_delay} {
+                set worst_delay $delay
+            }
+        } else {
+            set end $up
+            incr missed
+        }
+        foreach edge {rise fall} {
+            foreach time [crossings $rows $level $edge $down 1] {
+                if {$time < $end - $settle} {
+                    incr held_edges
+                }
+            }
+        }
+        set last_end $end
+    }
+
+    # intervals of READY high, from the settled period on
+    set highs {}
+    set open $settled_start
+    foreach edge [clean_edges $rows $level $min_pulse_s $settled_start 5] {
+        lassign $edge time kind
+        if {$kind eq "fall" && $open ne ""} {
+            lappend highs [list $open $time]
+            set open {}
+        } elseif {$kind eq "rise"} {
+            set open [expr {$time - $settle}]
+        }
+    }
+    if {$open ne ""} {
+        lappend highs [list $open Inf]
+    }
+    set rises [clean_rises $rows $level $settled_start]
+    set worst 0.0
+    set count 0
+    foreach time0 [lrange $rises 0 end-1] time1 [lrange $rises 1 end] {
+        foreach high $highs {
+            lassign $high open close
+            if {$time0 >= $open && $time1 <= $close} {
+                set error [expr {abs([error_pct [expr {$time1 - $time0}] $settled])}]
+                if {$error > $worst} {
+                    set worst $error
+                }
+                incr count
+                break
+            }
+        }
+    }
+    if {$count < 2 * [llength $starts]} {
+        error "measure: only $count periods while READY is high"
+    }
+
+    # the fourth period after the last release against the last one
+    set periods [periods $rows $level [expr {$last_end - $settle}]]
+    if {[llength $periods] < 8} {
+        error "measure: only [llength $periods] periods after the last release"
+    }
+    set fourth [lindex $periods 3]
+    return [dict create settled_s $settled held_edges $held_edges \
+        ready_missed $missed ready_delay_s $worst_delay \
+        ready_periods $count ready_error_pct $worst \
+        fourth_s $fourth last_s [lindex $periods end] \
+        fourth_error_pct [error_pct $fourth [lindex $periods end]]]
 }
 
 # The largest of a list of numbers, with its index.

@@ -255,9 +255,24 @@ proc post_loop {} {
     }
 }
 
+# Each run's last whole period, between like edges, from a tenth of the law
+# on: the start from the common mode can kick VINT past VL within a few
+# hundred ns on some samples, which sets Q at once; that edge is no turn.
 proc post_mismatch {} {
     global q_level
-    lassign [periods_by_run mm 6] resistances periods
+    set figures [log_figures]
+    set resistances {}
+    set periods {}
+    set windows {}
+    for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
+        set resistance [dict get $figures rsense$k]
+        set start [expr {0.1 * $measure::law_s_per_ohm * $resistance}]
+        set rows [measure::read_table [run_file mm_$k] 6]
+        lassign [measure::last_whole_period $rows $q_level $start] time0 time1
+        lappend resistances $resistance
+        lappend periods [expr {$time1 - $time0}]
+        lappend windows [list $time0 $time1]
+    }
     set fit [measure::line_fit $resistances $periods]
     foreach r $resistances t $periods {
         say period_[format %.0f [expr {$r / 1e3}]]k_us [expr {$t * 1e6}]
@@ -267,12 +282,7 @@ proc post_mismatch {} {
     # block figures of the same sample, from its slowest run
     set resistance [lindex $resistances end]
     set rows [measure::read_table [run_file mm_[llength $resistances]] 6]
-    set edges [measure::clean_rises $rows $q_level]
-    if {[llength $edges] < 2} {
-        error "post: fewer than two Q edges in the slowest run"
-    }
-    set time0 [lindex $edges end-1]
-    set time1 [lindex $edges end]
+    lassign [lindex $windows end] time0 time1
     set sense [measure::mean_between $rows $time0 $time1 5]
     set trip_high [measure::value_at_edge $rows 3 $q_level 1 fall $time0]
     set trip_low [measure::value_at_edge $rows 3 $q_level 1 rise $time0]

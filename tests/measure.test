@@ -75,6 +75,51 @@ test period-short-kept {a 0.4 us pulse is longer than the limit and stays} -body
     near [measure::last_period [square 0.8e-6 0.5 6] 0.9] 0.8e-6 20e-9
 } -result 1
 
+# a 0 V / 1.8 V record with a step at each given time (in us), starting at
+# level low or high, sampled every 10 ns up to stop us
+proc steps {times first stop} {
+    set rows {}
+    set level [expr {$first eq "high" ? 1.8 : 0.0}]
+    set index 0
+    for {set k 0} {$k <= int($stop * 100)} {incr k} {
+        set time [expr {$k * 10e-9}]
+        while {$index < [llength $times] && $time >= [lindex $times $index] * 1e-6} {
+            set level [expr {1.8 - $level}]
+            incr index
+        }
+        lappend rows [list $time $level]
+    }
+    return $rows
+}
+
+test whole-kick {Q set at once by the start: the period comes from the falls} -body {
+    set window [measure::last_whole_period [steps {0.005 8 24 40} low 51.2] 0.9]
+    list [near [lindex $window 0] 8e-6 20e-9] [near [lindex $window 1] 40e-6 20e-9]
+} -result {1 1}
+
+test whole-low {Q low at the start: the last whole period, rise to rise} -body {
+    set window [measure::last_whole_period [steps {8 24 40 56} low 60] 0.9]
+    list [near [lindex $window 0] 24e-6 20e-9] [near [lindex $window 1] 56e-6 20e-9]
+} -result {1 1}
+
+test whole-last-fall {unequal periods: the one that ends last, between falls} -body {
+    lassign [measure::last_whole_period [steps {5 20 35 54} low 60] 0.9] time0 time1
+    near [expr {$time1 - $time0}] 34e-6 20e-9
+} -result 1
+
+test whole-last-order {the other order: the shorter one ends last, between falls} -body {
+    lassign [measure::last_whole_period [steps {5 24 35 50} low 60] 0.9] time0 time1
+    near [expr {$time1 - $time0}] 26e-6 20e-9
+} -result 1
+
+test whole-start {edges before start are left out, so a kick never bounds a period} -body {
+    measure::last_whole_period [steps {0.05 8 24} low 30] 0.9 3.2e-6
+} -returnCodes error -match glob -result {*fewer than three edges*}
+
+test whole-none {a flat record has no whole period} -body {
+    measure::last_whole_period [steps {} low 10] 0.9
+} -returnCodes error -match glob -result {*fewer than three edges*}
+
 test mean-known {mean of a 1 V to 3 V ramp is 2 V} -body {
     near [measure::mean_between {{0 1.0} {1 2.0} {2 3.0}} 0 2] 2.0 1e-12
 } -result 1

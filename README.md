@@ -85,7 +85,7 @@ The table below gives each row of the specification, and the project's own rows,
 
 The supply-good detector did not change, so its rows carry the figures of CI 1938e4f; the references, the sensor-open rows, the model and the logic moved little or not at all, and their figures there are expected to hold, but they were not run again here. `signoff run signoff/goomho_core.toml` ends in SIGNOFF PASS with the lvt switch pair drawn. `signoff run signoff/goomho.toml` ends in SIGNOFF OPEN at best, since the supply-good release still misses its window under mismatch by about 2 mV at ss_cold and ff_hot after three recorded attempts (doc/failures.rst, entries 48 to 50); both rows stand in `signoff/pending`, which CI prints, with their best figures. Only SIGNOFF PASS is signed off. The stretch row enob is not met; it gates nothing. The first word at 100 kOhm after the 10 us and 100 us ramps misses 1 % at tt and ff_hot (failure 63) and runs outside CI for its time, listed in `signoff/pending` as startup_word_ends; the 100 kOhm period below 1.60 V at 0 C, which no row holds, is listed as low_supply_100k. The second mirror ratio (RANGE) and the drawn macro are not built yet and are listed there too. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
 
-CI's wall time on this release is not known. The last whole CI, on commit 1938e4f before this release, took 1958 s (32.6 minutes) on 8 cores, over the 30 minutes that it aims at. This release cuts the mismatch deck's runs from 2.4 to 1.8 periods and its Cf run from 8 s to about 1 s (its operating point now converges, with the main supply at 0 V), the brown-out bench's steps through the hold, and the start-up bench's steps by a third (886 against 586 CPU seconds at tt); it adds the rows good_supply (six sweeps of five to eight supplies) and supply_100k (six short runs), and start-up runs of 17 periods in place of 360 us. The start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes, run as `make startup_word` outside CI. On this machine a mismatch sample at tt took 213 CPU seconds with seven other runs beside it (sim on fae0f2d; 201 s with the V-to-I of 1938e4f, so the circuits did not slow it), against the 70 to 80 s of each sample in the CI of 1938e4f, and the CI run of fae0f2d had finished only its first 40 mismatch samples after 17 minutes, so a whole run here is expected to exceed 30 minutes.
+CI on commit 444dfa6 took 3946 s (66 minutes) on 8 cores and failed one mismatch sample, whose start the post read as a period (failure 64); the CI before it, on 1938e4f, took 1958 s (32.6 minutes). Both are over the 30 minutes that CI aims at (pending row ci_time). This release cuts the mismatch deck's runs from 2.4 to 1.8 periods and its Cf run from 8 s to about 1 s (its operating point now converges, with the main supply at 0 V), the brown-out bench's steps through the hold, and the start-up bench's steps by a third (886 against 586 CPU seconds at tt); it adds the rows good_supply (six sweeps of five to eight supplies) and supply_100k (six short runs), and start-up runs of 17 periods in place of 360 us. The start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes, run as `make startup_word` outside CI. On this machine a mismatch sample at tt took 213 CPU seconds with seven other runs beside it (sim on fae0f2d; 201 s with the V-to-I of 1938e4f, so the circuits did not slow it), against the 70 to 80 s of each sample in the CI of 1938e4f, and the CI run of fae0f2d had finished only its first 40 mismatch samples after 17 minutes, so a whole run here is expected to exceed 30 minutes.
 
 ## Use
 
