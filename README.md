@@ -45,6 +45,7 @@ The table below gives each row of the specification, and the project's own rows,
 - "sim": `signoff sim signoff/goomho.toml BENCH` on fae0f2d at each corner named;
 - "make low_supply", "make startup_word": the recorded runs on 8dcd16c, whose circuits are those of fae0f2d;
 - "CI 1938e4f": the last whole CI, before this release, for rows that no run above repeated.
+- "CI 444dfa6": the CI of 444dfa6, the circuits of this release, which failed on one misread mismatch sample (failure 64); it printed the values of its failing rows and stretch rows only.
 
 | Row | Figure | Limit | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +53,7 @@ The table below gives each row of the specification, and the project's own rows,
 | function: period at 1 MOhm | 36.37 us | 25.6 to 38.4 us | ss_cold | core extracted | CI partial | met |
 | linearity, 100k to 20M | 0.288 % (ss_cold 0.243, ff_hot 0.285) | 2 % max | tt | core extracted | CI partial | met |
 | gain against 32 ps/ohm | +12.39 % (tt -0.12 %, ff_hot -12.08 %) | +-20 % | ss_cold | core extracted | CI partial | met |
-| gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt (CI partial); samples 1 to 8 at ss_cold +11.24 to +14.33 % (sim); ff_hot not run | +-20 %, +-17 % | tt, ss_cold | core extracted | CI partial, sim | met where run; 32 ss_cold and 40 ff_hot samples not run |
+| gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt (CI partial); +9.57 to +15.20 % at ss_cold (sim on c4a00d1); CI 444dfa6 read all 120 samples within -17.23 to +15.20 %, its one value outside 17 % being ss_cold sample 23, which the post misread (failure 64; +11.13 % read again) | +-20 %, +-17 % | ss_cold, sample 12 | core extracted | CI 444dfa6, sim | met |
 | power at 100 kOhm | 26.34 uW | 40 uW max | tt | core extracted | sim | met |
 | supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | CI 1938e4f | met |
 | supply_100k (project row), at 0 and 70 C | 0.189 %; no period at ff_hot, 0 C, 1.62 V, where the detector holds (RV-9) | 0.5 % max | ss_cold, 0 C | core extracted | sim | not met at ff_hot, 0 C |
@@ -85,7 +86,7 @@ The table below gives each row of the specification, and the project's own rows,
 
 The supply-good detector did not change, so its rows carry the figures of CI 1938e4f; the references, the sensor-open rows, the model and the logic moved little or not at all, and their figures there are expected to hold, but they were not run again here. `signoff run signoff/goomho_core.toml` ends in SIGNOFF PASS with the lvt switch pair drawn. `signoff run signoff/goomho.toml` ends in SIGNOFF OPEN at best, since the supply-good release still misses its window under mismatch by about 2 mV at ss_cold and ff_hot after three recorded attempts (doc/failures.rst, entries 48 to 50); both rows stand in `signoff/pending`, which CI prints, with their best figures. Only SIGNOFF PASS is signed off. The stretch row enob is not met; it gates nothing. The first word at 100 kOhm after the 10 us and 100 us ramps misses 1 % at tt and ff_hot (failure 63) and runs outside CI for its time, listed in `signoff/pending` as startup_word_ends; the 100 kOhm period below 1.60 V at 0 C, which no row holds, is listed as low_supply_100k. The second mirror ratio (RANGE) and the drawn macro are not built yet and are listed there too. The model's long sweeps from 100 kOhm to 100 MOhm are in `doc/model_sweep.md`.
 
-CI on commit 444dfa6 took 3946 s (66 minutes) on 8 cores and failed one mismatch sample, whose start the post read as a period (failure 64); the CI before it, on 1938e4f, took 1958 s (32.6 minutes). Both are over the 30 minutes that CI aims at (pending row ci_time). This release cuts the mismatch deck's runs from 2.4 to 1.8 periods and its Cf run from 8 s to about 1 s (its operating point now converges, with the main supply at 0 V), the brown-out bench's steps through the hold, and the start-up bench's steps by a third (886 against 586 CPU seconds at tt); it adds the rows good_supply (six sweeps of five to eight supplies) and supply_100k (six short runs), and start-up runs of 17 periods in place of 360 us. The start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes, run as `make startup_word` outside CI. On this machine a mismatch sample at tt took 213 CPU seconds with seven other runs beside it (sim on fae0f2d; 201 s with the V-to-I of 1938e4f, so the circuits did not slow it), against the 70 to 80 s of each sample in the CI of 1938e4f, and the CI run of fae0f2d had finished only its first 40 mismatch samples after 17 minutes, so a whole run here is expected to exceed 30 minutes.
+CI on commit 444dfa6 took 3946 s (66 minutes) on 8 cores, 3813 s of it in the spec rows, and failed one mismatch sample, whose start kick the post read as a period (failure 64; fixed in c4a00d1); the CI before it, on 1938e4f, took 1958 s (32.6 minutes). Both are over the 30 minutes that CI aims at (pending row ci_time). That release cut the mismatch deck's runs from 2.4 to 1.8 periods and its Cf run from 8 s to about 1 s, the brown-out bench's steps through the hold, and the start-up bench's steps by a third (886 against 586 CPU seconds at tt), and added the rows good_supply (six sweeps of five to eight supplies) and supply_100k (six short runs), and start-up runs of 17 periods in place of 360 us; its wall time doubled all the same. The 120 mismatch runs take some 12000 CPU seconds (ss_cold sample 23 took 99 s alone here, 37 s of it at 100 kOhm, 40 s at 1 MOhm and 57 s at 20 MOhm with other runs beside it, each with a 4 to 8 s operating point). The start-up points at 100 kOhm and 20 MOhm, over 100 CPU minutes, run as `make startup_word` outside CI.
 
 ## Use
 
