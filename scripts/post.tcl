@@ -263,7 +263,6 @@ proc post_mismatch {} {
     set figures [log_figures]
     set resistances {}
     set periods {}
-    set windows {}
     for {set k 1} {[dict exists $figures rsense$k]} {incr k} {
         set resistance [dict get $figures rsense$k]
         set start [expr {0.1 * $measure::law_s_per_ohm * $resistance}]
@@ -271,7 +270,6 @@ proc post_mismatch {} {
         lassign [measure::last_whole_period $rows $q_level $start] time0 time1
         lappend resistances $resistance
         lappend periods [expr {$time1 - $time0}]
-        lappend windows [list $time0 $time1]
     }
     set fit [measure::line_fit $resistances $periods]
     foreach r $resistances t $periods {
@@ -279,10 +277,9 @@ proc post_mismatch {} {
     }
     say gain_error_pct [dict get $fit gain_error_pct]
 
-    # block figures of the same sample, from its slowest run
+    # block figures of the same sample, from its slowest run: the last of
+    # the loop, whose rows and window are still at hand
     set resistance [lindex $resistances end]
-    set rows [measure::read_table [run_file mm_[llength $resistances]] 6]
-    lassign [lindex $windows end] time0 time1
     set sense [measure::mean_between $rows $time0 $time1 5]
     set trip_high [measure::value_at_edge $rows 3 $q_level 1 fall $time0]
     set trip_low [measure::value_at_edge $rows 3 $q_level 1 rise $time0]
