@@ -32,7 +32,11 @@ and return no charge to VG when it is switched back. The period is
 
 where dH and dL are the loop delays at the two thresholds. The law
 16 Cf R is 32 ps/ohm, 3.2 us at 100 kOhm and 640 us at 20 MOhm. The
-macro runs from 1.62 to 1.98 V over 0 to 70 C on SKY130 1.8 V devices.
+macro runs from 1.62 to 1.98 V over 0 to 70 C on SKY130 1.8 V devices,
+except where the supply-good detector holds it (section 13.1). A fast
+die does not start at 1.62 V from 0 C to about room temperature. A die
+with fast NMOS and slow PMOS does not start at 1.62 V at any
+temperature, nor at 1.8 V from 0 C to above room temperature.
 
 A supply-good detector holds the latch reset, with Q still, until VDD
 is good, and tells the counter through the pin READY (section 13). The
@@ -102,7 +106,11 @@ shown, except power (26.48 uW then, 26.64 uW now with the detector's
 0.09 uA), linearity at ss_cold (0.315 then, 0.314 % now), linearity_high
 (0.148 then, 0.144 %), the start-up row, which now takes three ramps
 (section 13), and the flow, which now carries the ready input
-(section 7).
+(section 7). Linearity is the largest error against each corner's own
+least-squares line weighted by 1/T^2, that is, the line fitted on the
+error in percent of reading. A line fitted without weights minimises the
+error in seconds, where 0.1 % at 20 MOhm weighs as much as 20 % at
+100 kOhm, so the long periods set it.
 
 =========================================  ========  ========  ========  ============  ===================
 Row and figure                             tt        ss_cold   ff_hot    Limit         View
@@ -216,8 +224,9 @@ to 100 MOhm.
 .. image:: plots/linearity.png
    :width: 80 %
 
-Error against each corner's own fitted line, core extracted (linearity
-bench). The largest is 0.315 % at 300 kOhm, ss_cold.
+Error in percent of reading against each corner's own least-squares
+line weighted by 1/T^2, core extracted (linearity bench). The largest is
+0.315 % at 300 kOhm, ss_cold.
 
 .. image:: plots/mismatch.png
    :width: 80 %
@@ -767,7 +776,10 @@ as the others. Each device in the sum or in a current ratio is a series
 stack of wide units, which cuts the release's sigma from about 18 mV to
 about 4.6 mV. The release must lie below 1.60 V, so that a 1.62 V supply
 always releases, and above the supply from which that corner's 1 MOhm
-period lies within 0.2 % of its settled value. That good supply comes
+period lies within 0.2 % of its settled value. The detector as built
+does not meet the first aim on fast dies below about room temperature,
+nor on dies with fast NMOS and slow PMOS, whose release lies above
+1.62 V (end of this section). That good supply comes
 from the low-supply sweep (`make low_supply`, doc/low_supply.md: the
 whole circuit at 1 MOhm on DC supplies with the hold forced off, core
 extracted). With the first comparators it lay at 1.56, 1.55 and 1.52 V at
@@ -812,6 +824,37 @@ near 70 mV, so on a falling supply the hold comes up to 70 mV below the
 good supply (ss_cold; at ff_hot it lies just above it), and between the
 two the period can be up to about 0.6 % long (doc/low_supply.md) while
 READY is still high.
+
+The paired corners hide dies that never release. The threshold is a sum
+of NMOS and PMOS voltages, whose process shifts cancel only where slow
+is paired with cold and fast with hot (RV-9). The nominal release on a
+0.1 V/ms ramp at ff (ff_hot's transistors, resistors and capacitors) and
+at fs (fast NMOS, slow PMOS, typical resistors and capacitors) is listed
+below. It comes from the supply_good bench with its ramp slowed from
+1 V/ms, run by `signoff sim` on commit 4631303 with an fs corner added
+(schematic, no mismatch), a design run outside CI that is not recorded
+in doc/.
+
+=========  ============  ============
+Temp (C)   ff (V)        fs (V)
+=========  ============  ============
+0          1.651         1.842
+15         1.634         1.824
+20         1.628         1.818
+27         1.621         1.811
+40         1.608         1.797
+70         1.580         1.768
+=========  ============  ============
+
+A fast die therefore stays held at 1.62 V from 0 C to about room
+temperature. A die with fast NMOS and slow PMOS stays held at 1.62 V at
+every temperature, and at 1.8 V from 0 C to above room temperature. On
+such a die Q and READY stay low. The release falls by about 1 mV/K, so
+the nominal edge lies near 28 C at ff for 1.62 V and near 37 C at fs for
+1.8 V, and the 4.5 mV sigma of the samples above moves it by about 4 K
+from die to die. A detector with a threshold flat over process and
+temperature would release these dies. It is not built on main
+(signoff/pending, flat_supply_good).
 
 13.2 Power-up
 ~~~~~~~~~~~~~
@@ -940,9 +983,10 @@ ss_cold          0.189              0.116              0.5 max
 ff_hot           held at 1.62 V     0.042              0.5 max
 ===============  =================  =================  ==========
 
-At ff and 0 C the supply-good detector still holds the latch at 1.62 V
-(RV-9, its threshold lies near 1.66 V there), so no period is read and
-the row stands in signoff/pending until the detector is redesigned. At
+At ff the supply-good detector still holds the latch at 1.62 V from 0 C
+to about room temperature (RV-9, section 13.1), so no period is read at
+the row's ff_hot, 0 C point, and the row stands in signoff/pending until
+the detector is redesigned. At
 1.8 and 1.98 V that point reads 3.0785 and 3.0778 us (make low_supply).
 Before these changes the 100 kOhm period moved 0.72, 0.79 and 1.06 %
 at tt, ss_cold and ff_hot. The comparators and latch carried only 5 to
@@ -1015,9 +1059,17 @@ made before the power-up hold and were not run again; `make halfstep`
 was run on the mismatch deck alone (periods within 0.0003 % at tt), and
 its record was not rewritten.
 
-Every row of the specification is met. signoff/pending, which CI prints,
-holds the open items:
+Every binding row of the locked limits is met at tt, ss_cold and ff_hot,
+but the macro does not yet run over the specification's whole supply and
+temperature range on every die. signoff/pending, which CI prints, holds
+the open items:
 
+- the whole circuit does not oscillate at ff and 1.62 V from 0 C to
+  about room temperature, nor at fs and 1.62 V, nor at fs and 1.8 V from
+  0 C to above room temperature, because the supply-good detector holds
+  it (section 13.1); the ff point at 0 C fails the project row
+  supply_100k (section 14.2), and the flat detector that would release
+  these dies is not built on main (flat_supply_good);
 - the project rows supply_good_release (ff_hot, one sample at 1.602 V
   against 1.60 V) and supply_good_release_ss_cold (five samples under
   1.55 V, the lowest 1.548 V), unmet after three recorded attempts

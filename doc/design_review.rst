@@ -344,8 +344,10 @@ finish within this work (README, Results).
      - not built yet: a threshold flat over process and temperature
      - rows supply_good_* with 40 samples at 0 and 70 C, good_supply,
        startup_floor (to come)
-     - open; good_supply, on which the window rests, is met (RV-12 row
-       below)
+     - open; at 0.1 V/ms the nominal release reads 1.651 V at ff, 0 C,
+       1.621 V at ff, 27 C and 1.768 to 1.842 V at fs over 0 to 70 C, so
+       those dies stay held at 1.62 V (supply_good bench slowed, schematic,
+       on 4631303); good_supply is met (RV-12 row below)
    * - RV-10
      - a falling supply is caught 10 us late
      - serious

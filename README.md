@@ -1,6 +1,6 @@
 # Goomho
 
-Goomho is a resistance-to-period interface IP on SKY130 1.8 V devices for the breath monitor of a wearable. A conductive-polymer gas sensor of 100 kOhm to 20 MOhm becomes a square wave on Q whose period is T = 16 Cf R with Cf = 2 pF: 3.2 us at 100 kOhm, 32 us at 1 MOhm and 640 us at 20 MOhm, from 1.62 to 1.98 V and 0 to 70 C, under 40 uW. A synthesisable counter turns eight Q periods into a 20-bit word on a 16 MHz clock for the MCU: 4096 at 1 MOhm. The IP carries the resistance-to-period architecture of M. Grassi, P. Malcovati and A. Baschirotto, "A 141-dB Dynamic Range CMOS Gas-Sensor Interface Circuit Without Calibration With 16-Bit Digital Output Word," IEEE JSSC, vol. 42, no. 7, 2007, to SKY130 and microwatts. Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors; a real-number SystemVerilog model, fitted from the blocks at each corner, carries the long sweeps.
+Goomho is a resistance-to-period interface IP on SKY130 1.8 V devices for the breath monitor of a wearable. A conductive-polymer gas sensor of 100 kOhm to 20 MOhm becomes a square wave on Q whose period is T = 16 Cf R with Cf = 2 pF: 3.2 us at 100 kOhm, 32 us at 1 MOhm and 640 us at 20 MOhm, from 1.62 to 1.98 V and 0 to 70 C, under 40 uW. The supply-good detector still holds some dies within that range, so they do not start: a fast die at 1.62 V from 0 C to about room temperature, and a die with fast NMOS and slow PMOS at 1.62 V at any temperature and at 1.8 V from 0 C to above room temperature (datasheet, section 13.1). A synthesisable counter turns eight Q periods into a 20-bit word on a 16 MHz clock for the MCU: 4096 at 1 MOhm. The IP carries the resistance-to-period architecture of M. Grassi, P. Malcovati and A. Baschirotto, "A 141-dB Dynamic Range CMOS Gas-Sensor Interface Circuit Without Calibration With 16-Bit Digital Output Word," IEEE JSSC, vol. 42, no. 7, 2007, to SKY130 and microwatts. Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors; a real-number SystemVerilog model, fitted from the blocks at each corner, carries the long sweeps.
 
 ```
 VREF -> [vtoi: OTA + nfet_01v8_lvt follower] -> SENSE -- R || 5 pF -- VSS
@@ -56,7 +56,7 @@ The table below gives each row of the specification, and the project's own rows,
 | gain_mismatch and gain_mismatch_margin, 40 samples | -2.38 to +2.41 % at tt (CI partial); +9.57 to +15.20 % at ss_cold (sim on c4a00d1); CI 444dfa6 read all 120 samples within -17.23 to +15.20 %, its one value outside 17 % being ss_cold sample 23, which the post misread (failure 64; +11.13 % read again) | +-20 %, +-17 % | ss_cold, sample 12 | core extracted | CI 444dfa6, sim | met |
 | power at 100 kOhm | 26.34 uW | 40 uW max | tt | core extracted | sim | met |
 | supply: period shift 1.62 to 1.98 V | 0.137 % | 1 % max | ss_cold | core extracted | CI 1938e4f | met |
-| supply_100k (project row), at 0 and 70 C | 0.189 %; no period at ff_hot, 0 C, 1.62 V, where the detector holds (RV-9) | 0.5 % max | ss_cold, 0 C | core extracted | sim | not met at ff_hot, 0 C |
+| supply_100k (project row), at 0 and 70 C | 0.189 %; no period at ff and 1.62 V from 0 C to about room temperature (the row's point ff_hot, 0 C), where the detector holds (RV-9; its release at 0.1 V/ms, schematic, datasheet section 13.1) | 0.5 % max | ss_cold, 0 C | core extracted | sim | not met at ff from 0 C to about room temperature |
 | good_supply (project row), at 0 and 70 C | 1.50 V (1.45 V at 70 C) | 1.50 V max | every corner, 0 C | core extracted | make low_supply | met |
 | pm_vtoi_100k | 87.3 deg | 55 deg min | ff_hot | schematic | sim | met |
 | pm_vtoi_20m | 65.3 deg | 55 deg min | ff_hot | schematic | sim | met |
